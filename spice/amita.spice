@@ -1,0 +1,8 @@
+* AMITA photodiode transimpedance front end
+
+.subckt amita IN OUT REF IBIAS TRIM0 TRIM1 TRIM2 VDD VSS
+Xamp     IN OUT N2 VB1 VB3 VDD VSS amita_amp
+Xfb      OUT IN VSS amita_fb
+Xbias    IBIAS REF TRIM0 TRIM1 TRIM2 VB1 VB3 N2 VDD VSS amita_bias
+Xreplica REF VB3 VDD VSS amita_replica
+.ends amita

@@ -1,0 +1,59 @@
+* AMITA bias block: IBIAS mirrors, tracked output-stage line, trim leg
+
+.subckt amita_bias IBIAS REF TRIM0 TRIM1 TRIM2 VB1 VB3 ITRIM VDD VSS
+
+* NMOS reference from IBIAS
+XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=5   ; 2 uA a finger from the 10 uA bench current
+XMN1 G1    IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=5   ; 10 uA, so 120 uA of M1L is M1N's share
+XMN3 G3    IBIAS VSS VSS sg13_lv_nmos w=16u l=2u ng=8   ; stage 3 line, 16 uA
+XMN2 VB2   IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1    ; trim line, one 2 uA unit
+
+* M1F's share follows M1F itself
+* A copy of one M1F finger at the replica level carries 1/12 of M1F's current over
+* every corner, so M1N keeps its share of M1L while M1F's current moves with IN.
+XMT  G1 REF VSS VSS sg13_lv_nmos w=2.5u l=0.2u ng=1     ; one finger of M1F
+
+* PMOS diodes
+XMP1 G1 G1 VDD VDD sg13_lv_pmos w=15u l=1u ng=3         ; 3 fingers of M1L's 36
+XMP3 G3 G3 VDD VDD sg13_lv_pmos w=6u l=4u ng=4          ; copy of M3L
+XMP2 VB2 VB2 VDD VDD sg13_lv_pmos w=0.75u l=4u ng=1     ; one trim unit
+
+* gate line low-pass near 100 kHz
+XR1 G1 VB1 VSS rppd w=0.5u l=200u b=2                   ; about 310 kOhm
+XC1 VB1 VDD cap_cmim w=48u l=48u                        ; 3.5 pF beside M1L's 1.5 pF of gate
+XR3 G3 VB3 VSS rppd w=0.5u l=200u b=2
+XC3 VB3 VDD cap_cmim w=56u l=56u                        ; 4.7 pF
+
+* trim leg into N2, binary weighted in 2 uA units
+* The leg has a gate line of its own. On the filtered stage 3 line, N2's swing
+* reached M3L through the legs' gate-drain capacitance and closed a slow loop.
+XI0A ITRIM VB2 S0 VDD sg13_lv_pmos w=0.75u l=4u ng=1
+XI1A ITRIM VB2 S1 VDD sg13_lv_pmos w=0.75u l=4u ng=1
+XI1B ITRIM VB2 S1 VDD sg13_lv_pmos w=0.75u l=4u ng=1
+XI2A ITRIM VB2 S2 VDD sg13_lv_pmos w=0.75u l=4u ng=1
+XI2B ITRIM VB2 S2 VDD sg13_lv_pmos w=0.75u l=4u ng=1
+XI2C ITRIM VB2 S2 VDD sg13_lv_pmos w=0.75u l=4u ng=1
+XI2D ITRIM VB2 S2 VDD sg13_lv_pmos w=0.75u l=4u ng=1
+
+* source switches, on while their TRIM bit is high
+XS0 S0 T0N VDD VDD sg13_lv_pmos w=2u l=0.13u
+XS1 S1 T1N VDD VDD sg13_lv_pmos w=2u l=0.13u
+XS2 S2 T2N VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* TRIM inverters
+XN0 T0N TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP0 T0N TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN1 T1N TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP1 T1N TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN2 T2N TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP2 T2N TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* estimated wire loads
+XW1 G1  VSS cparasitic c=10f
+XW2 G3  VSS cparasitic c=10f
+XW3 VB1 VSS cparasitic c=20f
+XW4 VB3 VSS cparasitic c=20f
+XW5 ITRIM VSS cparasitic c=5f
+XW6 VB2 VSS cparasitic c=5f
+
+.ends amita_bias
