@@ -6,7 +6,7 @@
 XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=5   ; 2 uA a finger from the 10 uA bench current
 XMN1 G1    IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=5   ; 10 uA, so 120 uA of M1L is M1N's share
 XMN3 G3    IBIAS VSS VSS sg13_lv_nmos w=16u l=2u ng=8   ; stage 3 line, 16 uA
-XMN2 VB2   IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1    ; trim line, one 2 uA unit
+XMN2 G2    IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1    ; trim line, one 2 uA unit
 
 * M1F's share follows M1F itself
 * A copy of one M1F finger at the replica level carries 1/12 of M1F's current over
@@ -16,17 +16,19 @@ XMT  G1 REF VSS VSS sg13_lv_nmos w=2.5u l=0.2u ng=1     ; one finger of M1F
 * PMOS diodes
 XMP1 G1 G1 VDD VDD sg13_lv_pmos w=15u l=1u ng=3         ; 3 fingers of M1L's 36
 XMP3 G3 G3 VDD VDD sg13_lv_pmos w=6u l=4u ng=4          ; copy of M3L
-XMP2 VB2 VB2 VDD VDD sg13_lv_pmos w=0.75u l=4u ng=1     ; one trim unit
+XMP2 G2 G2 VDD VDD sg13_lv_pmos w=0.75u l=4u ng=1       ; one trim unit
 
 * gate line low-pass near 100 kHz
 XR1 G1 VB1 VSS rppd w=0.5u l=200u b=2                   ; about 310 kOhm
 XC1 VB1 VDD cap_cmim w=48u l=48u                        ; 3.5 pF beside M1L's 1.5 pF of gate
 XR3 G3 VB3 VSS rppd w=0.5u l=200u b=2
 XC3 VB3 VDD cap_cmim w=56u l=56u                        ; 4.7 pF
+XR2 G2 VB2 VSS rppd w=0.5u l=200u b=2
+XC2 VB2 VDD cap_cmim w=56u l=56u
 
 * trim leg into N2, binary weighted in 2 uA units
-* The leg has a gate line of its own. On the filtered stage 3 line, N2's swing
-* reached M3L through the legs' gate-drain capacitance and closed a slow loop.
+* The leg has a gate line of its own. On the stage 3 line, N2's swing reached
+* M3L through the legs' gate-drain capacitance and closed a slow loop.
 XI0A ITRIM VB2 S0 VDD sg13_lv_pmos w=0.75u l=4u ng=1
 XI1A ITRIM VB2 S1 VDD sg13_lv_pmos w=0.75u l=4u ng=1
 XI1B ITRIM VB2 S1 VDD sg13_lv_pmos w=0.75u l=4u ng=1
@@ -54,6 +56,7 @@ XW2 G3  VSS cparasitic c=10f
 XW3 VB1 VSS cparasitic c=20f
 XW4 VB3 VSS cparasitic c=20f
 XW5 ITRIM VSS cparasitic c=5f
-XW6 VB2 VSS cparasitic c=5f
+XW6 G2  VSS cparasitic c=5f
+XW7 VB2 VSS cparasitic c=5f
 
 .ends amita_bias

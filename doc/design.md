@@ -16,7 +16,7 @@ When IN rises, N2 rises on both of its paths, and the direct, nested and three-s
 In these terms G1 = gm(M1F) R1, G2 = (gm(M1N) / gm(M1F)) gm(MF) R2 and G3 = (gm(M2) / gm(MF)) gm(M3) R3, and each pole is set by the node's own capacitance.
 The recursion P_kk = P_33 + A_(k+1) P_(k+1,k+1) asks for P22 = P33 (1 + A3) and P11 = P33 + A2 P22.
 Stage 1's pole is fixed by OUT's load, so we sized the devices for the gains and then chose the cap_cmim on N3 (2.1 pF) and on N2 (0.68 pF) to put P33 and P22 where the recursion wants them.
-The openloop bench at tt gives 66.7 dB of DC gain. Between 5 MHz and 300 MHz its gain times frequency varies by 4.8% (gbw_spread_pct) and its phase stays between -87.2 and -91.4 degrees, so the response is that of one dominant pole near 200 kHz.
+The openloop bench at tt gives 66.7 dB of DC gain. Between 5 MHz and 300 MHz its gain times frequency varies by 5.1% (gbw_spread_pct) and its phase stays between -87.1 and -91.4 degrees, so the response is that of one dominant pole near 200 kHz.
 
 | device | W / L (fingers) | role |
 | --- | --- | --- |
@@ -34,10 +34,10 @@ The openloop bench at tt gives 66.7 dB of DC gain. Between 5 MHz and 300 MHz its
 The bias block mirrors IBIAS through an NMOS diode. One leg sets the PMOS diode of the stage 3 line VB3, which feeds M3L and the replica's load.
 M1L's line VB1 is set differently. Its PMOS diode carries an IBIAS share meant for M1N and, beside it, the current of one M1F finger whose gate sits on REF.
 M1L therefore carries M1F's current plus a fixed share at every corner and temperature, so M1N keeps its share even though M3 and M1F follow different threshold laws (see the design failures).
-VB1 and VB3 each go through an rppd of about 310 kOhm into a cap_cmim to VDD, a low-pass near 100 kHz, so the diodes' noise does not reach the stages.
+VB1, VB3 and the trim line VB2 each go through an rppd of about 310 kOhm into a cap_cmim to VDD, a low-pass near 100 kHz, so the diodes' noise does not reach the stages.
 
 The trim leg adds 0 to 7 units of 2 uA into N2, switched on the source side by TRIM2..TRIM0 through three inverters. Code 4 is used at every corner.
-The leg has its own unfiltered gate line VB2, because on a filtered line the swing of N2 reached M3L through the legs' gate-drain capacitance.
+The leg has its own gate line VB2, filtered like the others, because on the stage 3 line the swing of N2 reached M3L through the legs' gate-drain capacitance.
 
 The replica is one M3 unit, diode-connected and fed by two M3L fingers, so it runs at M3's current density and REF sits within about 1 mV of IN.
 REF carries 10 pF of cap_cmim, which holds the diode's kT/C noise low.

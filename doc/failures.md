@@ -19,7 +19,7 @@ The fix is in the bias block. A copy of one M1F finger, with its gate on REF, fe
 
 With the trim legs on VB3, a rational fit of the open-loop response showed an extra doublet near 100 kHz.
 The legs' drains sit on N2, which swings about 700 times IN, and their gate-drain capacitance fed that swing into VB3, whose 310 kOhm filter makes it a high impedance, and on into M3L.
-The trim leg now has its own unfiltered gate line VB2. Its devices carry 2 to 14 uA, so their noise at N2 is small against M2L's.
+The trim leg now has a gate line of its own, VB2, with the same low-pass. Its swing moves only the trim devices, whose 2 to 14 uA are small against stage 2's current.
 
 ## Input noise over budget in the first sizing
 
