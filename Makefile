@@ -9,9 +9,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 sim:
 	$(SIGNOFF) sim signoff/amita.toml pulse --corner tt
 
-# every configuration, whole, then the unit tests
+# every configuration, whole
 test: signoff
-	@if [ -d tests/unit ]; then python3 -m pytest -q tests/unit; fi
 
 signoff:
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done

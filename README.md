@@ -26,16 +26,16 @@ The figures below come from `signoff run signoff/amita.toml` on the schematic wi
 | --- | --- | --- | --- | --- | --- |
 | transimpedance at 1 MHz | 77 to 83 dBOhm | 79.96 | 78.98 | fast | met |
 | bandwidth | at least 60 MHz | 82.9 | 51.4 | slow | pending |
-| peaking | at most 1 dB | 0.16 | 1.40 | fast | pending |
-| input noise, 10 kHz to 60 MHz | at most 25 nA | 19.8 | 22.3 | slow_cold | met |
+| peaking | at most 1 dB | 0.17 | 1.41 | fast | pending |
+| input noise, 10 kHz to 60 MHz | at most 25 nA | 19.8 | 22.2 | slow_cold | met |
 | open-loop DC gain | at least 60 dB | 66.7 | 52.4 | slow_lowrc | pending |
-| settling to 1% | at most 30 ns | 14.0 | 24.3 | slow_cold | met |
+| settling to 1% | at most 30 ns | 14.0 | 24.4 | slow_cold | met |
 | supply current | at most 1.0 mA at tt | 0.785 | | tt | met |
-| phase margin | at least 45 deg | 61.7 | 42.5 | fast | pending |
+| phase margin | at least 45 deg | 61.7 | 42.4 | fast | pending |
 | start-up | at most 20 us | 7.8 | 9.8 | slow | met |
 | function, whole circuit from IBIAS | 77 to 83 dBOhm | 79.96 | 78.98 | fast | met |
-| settling over 20 mismatch samples | at most 30 ns | | 15.8 | tt sample 16 | met |
-| open-loop gain over 20 mismatch samples | at least 60 dB | | 65.0 | tt sample 16 | met |
+| settling over 20 mismatch samples | at most 30 ns | | 16.1 | tt sample 16 | met |
+| open-loop gain over 20 mismatch samples | at least 60 dB | | 64.6 | tt sample 16 | met |
 | open-loop gain at slow_cold (stretch) | at least 66 dB | | 71.2 | slow_cold | met |
 | model bandwidth against transistors | within 10% | | | | pending, no model yet |
 | settling to 0.1% on the model (stretch) | at most 100 ns | | | | not measured, no model yet |
@@ -48,10 +48,10 @@ The project needs the `signoff` command of this machine, ngspice 45 with the kit
 
 ```
 make sim     # the whole circuit at typical, from the bench current (pulse bench, tt)
-make test    # signoff run, whole, on every configuration in signoff/, then the unit tests
+make test    # signoff run, whole, on every configuration in signoff/
 ```
 
-`.ci/run` installs the Debian packages that the run uses (make, patch), prints signoff/pending and calls `make test`. A whole run takes about a minute on 8 cores.
+`.ci/run` installs the Debian packages that the run uses (make, patch), prints signoff/pending and calls `make test`. There are no unit tests yet, since the project has no Python code so far. A whole `.ci/run` on a clean clone took 42 s on 8 cores.
 While designing, one bench at one corner is run with `signoff sim signoff/amita.toml BENCH --corner tt`.
 
 ## Ports

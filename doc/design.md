@@ -18,6 +18,8 @@ The recursion P_kk = P_33 + A_(k+1) P_(k+1,k+1) asks for P22 = P33 (1 + A3) and 
 Stage 1's pole is fixed by OUT's load, so we sized the devices for the gains and then chose the cap_cmim on N3 (2.1 pF) and on N2 (0.68 pF) to put P33 and P22 where the recursion wants them.
 The openloop bench at tt gives 66.7 dB of DC gain. Between 5 MHz and 300 MHz its gain times frequency varies by 5.1% (gbw_spread_pct) and its phase stays between -87.1 and -91.4 degrees, so the response is that of one dominant pole near 200 kHz.
 
+Currents are from an operating-point print of the closed loop at tt.
+
 | device | W / L (fingers) | role |
 | --- | --- | --- |
 | M3 | 3.4 / 2.5 um (2) | stage 3, 16 uA |

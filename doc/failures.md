@@ -41,8 +41,8 @@ This is not fixed yet. The row stands in signoff/pending until the corners are c
 
 ## Open: peaking and phase margin when cold
 
-The ac bench gives 1.40 dB of peaking at fast and 1.02 dB at slow_cold, and the loop bench gives 42.5 degrees of margin at fast.
-The plan expected the least damped loop at slow_lowrc, which gives only 0.09 dB here. The loop is least damped at -40 C, where the amplifier is fastest against the passives.
+The ac bench gives 1.41 dB of peaking at fast and 1.03 dB at slow_cold, and the loop bench gives 42.4 degrees of margin at fast.
+The plan expected the least damped loop at slow_lowrc, which gives only 0.10 dB here. The loop is least damped at -40 C, where the amplifier is fastest against the passives.
 Cf and the doublets are not tuned for the cold corners yet. Both rows stand in signoff/pending.
 
 ## Open: bandwidth at slow
