@@ -41,9 +41,9 @@ VB1, VB3 and the trim line VB2 each go through an rppd of about 310 kOhm into a 
 The trim leg adds 0 to 7 units of 2 uA into N2, switched on the source side by TRIM2..TRIM0 through three inverters. Code 4 is used at every corner.
 The leg has its own gate line VB2, filtered like the others, because on the stage 3 line the swing of N2 reached M3L through the legs' gate-drain capacitance.
 
-The replica is one M3 unit, diode-connected and fed by two M3L fingers, so it runs at M3's current density and REF sits within about 1 mV of IN.
+The replica is one M3 unit, diode-connected and fed by two M3L fingers, so it runs at M3's current density. The startup bench at tt settles REF 0.5 mV above OUT, which rests at IN's level.
 REF carries 10 pF of cap_cmim, which holds the diode's kT/C noise low.
 
 ## Feedback network
 
-Rf is an rppd 1 um wide and 38.5 um long, about 9.96 kOhm at tt. Cf is a 12.4 um square cap_cmim of about 0.23 pF.
+Rf is an rppd 1 um wide and 38.5 um long, and the noise bench at tt finds 9.96 kOhm of transimpedance at 1 MHz. Cf is a 12.4 um square cap_cmim of about 0.23 pF.
