@@ -51,7 +51,7 @@ make sim     # the whole circuit at typical, from the bench current (pulse bench
 make test    # signoff run, whole, on every configuration in signoff/
 ```
 
-`.ci/run` installs the Debian packages that the run uses (make, patch), prints signoff/pending and calls `make test`. There are no unit tests yet, since the project has no Python code so far. A whole `.ci/run` on a clean clone took 42 s on 8 cores.
+`.ci/run` installs the Debian packages that the run uses (make, patch), prints signoff/pending and calls `make test`. There are no unit tests yet, since the project has no Python code so far. A whole `.ci/run` on a clean clone took 48 s on 8 cores.
 While designing, one bench at one corner is run with `signoff sim signoff/amita.toml BENCH --corner tt`.
 
 ## Ports
