@@ -1,18 +1,23 @@
 # AMITA photodiode front end
 
 SIGNOFF ?= signoff
+SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test signoff lock clean
+.PHONY: sim test unit signoff lock clean
 
 # the whole circuit at typical, from the bench current
 sim:
 	$(SIGNOFF) sim signoff/amita.toml pulse --corner tt
 
-# every configuration, whole
-test: signoff
+# unit tests, then every configuration, whole
+test: unit signoff
 
-signoff:
+unit:
+	python3 -m pytest -q tests
+
+# the drawn core is redrawn first, since signoff reads its GDS
+signoff: layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 lock:
@@ -20,3 +25,54 @@ lock:
 
 clean:
 	rm -rf build
+
+# open-loop doublets at every corner, from a pole-zero fit of the openloop bench
+# signoff exits 1 on a missed limit row too, so its status is not used here. A run that
+# failed leaves no complete response, and the fit then fails.
+DOUBLET_CORNERS := tt slow slow_cold fast slow_lowrc
+
+.PHONY: doublets
+doublets:
+	@mkdir -p build/doublets
+	@for corner in $(DOUBLET_CORNERS); do \
+		$(SIGNOFF) sim signoff/amita.toml openloop --corner $$corner --samples 0 -j 2 \
+			--out build/doublets/$$corner > build/doublets/$$corner.log 2>&1 || true; \
+	done
+	python3 -m amita.doublets build/doublets $(DOUBLET_CORNERS)
+
+# amplifier core layout, redrawn on every call since it takes seconds
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
+LAYOUT_KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-png
+layout:
+	KLAYOUT_PATH=$(LAYOUT_KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/amita_amp.py
+
+layout-png:
+	KLAYOUT_PATH=$(LAYOUT_KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/amita_amp.py -rd png=doc/amita_amp_layout.png
+
+# step bench at every trim code, at typical and slow
+# signoff exits 1 when a row misses, so the printed rows are kept whatever the status.
+TRIM_CODES := 0,1,2,3,4,5,6,7
+
+.PHONY: trim
+trim:
+	@mkdir -p build/trim
+	$(SIGNOFF) sim signoff/amita.toml step --corner tt,slow --samples 0 -j 4 \
+		--at trim=$(TRIM_CODES) --out build/trim/run | tee build/trim/trim.log; \
+		test $${PIPESTATUS[0]} -le 1
+
+# crossings outside CI, defined in bench/crossings.toml beside the locked corners
+# Benches by block: amplifier openloop and loop, whole loop with the feedback network
+# ac and step, bias and replica headroom and startup, and noise once.
+CROSSINGS := slow_cold,fast_hot_low,fast_highrc,slow_lowrc
+CROSSING_BENCHES := openloop loop ac step headroom startup noise
+
+.PHONY: crossings
+crossings:
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
+		--out build/crossings/run | tee build/crossings/crossings.log; \
+		test $${PIPESTATUS[0]} -le 1
+	cp build/crossings/run/spec/table.md build/crossings/table.md

@@ -1,11 +1,17 @@
-* AMITA bench fixture: supply, bench current, trim code 4, next-stage loads
+* AMITA bench fixture: supply, bench current, trim code, next-stage loads
+
+* held trim code, TRIM2 the most significant bit
+.param trim=4
+.param code2={floor(trim / 4)}
+.param code1={floor(trim / 2) - 2 * floor(trim / 4)}
+.param code0={trim - 2 * floor(trim / 2)}
 
 VDD  vdd 0 {vdd}
 IB   vdd ibias 10u
 RB   vdd ibias 10meg
-VT2  t2 0 {vdd}
-VT1  t1 0 0
-VT0  t0 0 0
+VT2  t2 0 {vdd * code2}
+VT1  t1 0 {vdd * code1}
+VT0  t0 0 {vdd * code0}
 RT2  t2 trim2 1k
 RT1  t1 trim1 1k
 RT0  t0 trim0 1k

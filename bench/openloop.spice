@@ -20,6 +20,7 @@ CAC  drvr in 1
 
 .control
 ac dec 20 0.1 1e9
+wrdata openloop.txt v(out) / v(in)
 let a = db(v(out) / v(in))
 meas ac gain_db find a at=10
 meas ac a_100hz find a at=100
@@ -28,12 +29,12 @@ print droop_db
 meas ac f_3db when a=gain_db-3 fall=1
 * order reduction: gain times frequency above the dominant pole
 let gbw = mag(v(out) / v(in)) * frequency
-meas ac gbw_max max gbw from=5e6 to=3e8
-meas ac gbw_min min gbw from=5e6 to=3e8
+meas ac gbw_max max gbw from=3e6 to=3e8
+meas ac gbw_min min gbw from=3e6 to=3e8
 let gbw_spread_pct = (gbw_max / gbw_min - 1) * 100
 let phase = 180 / pi * cph(-v(out) / v(in))
-meas ac phase_max max phase from=5e6 to=3e8
-meas ac phase_min min phase from=5e6 to=3e8
+meas ac phase_max max phase from=3e6 to=3e8
+meas ac phase_min min phase from=3e6 to=3e8
 print gbw_spread_pct
 .endc
 .end

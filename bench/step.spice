@@ -1,25 +1,48 @@
-* AMITA step: settling of a 10 uA photocurrent step to 1%
+* AMITA step: 1% settling and tails of a 10 uA photocurrent step, up and back to dark
 
 .include $ROOT/bench/photodiode.spice
+
+* the top and its blocks, for the blocks that a configuration does not list
+.include $ROOT/spice/amita.spice
+.include $ROOT/spice/amita_amp.spice
+.include $ROOT/spice/amita_fb.spice
+.include $ROOT/spice/amita_bias.spice
+.include $ROOT/spice/amita_replica.spice
 .include $ROOT/bench/fixture.spice
 
+* up at 50 ns, down at 450 ns
 XDUT in out ref ibias trim0 trim1 trim2 vdd 0 amita
-XPD  in 0 photodiode iph0=0 iph1=10u delay=50n edge=1n
+XPD  in 0 photodiode iph0=0 iph1=10u delay=50n width=399n edge=1n
 
 .control
 save out ref
-tran 20p 500n 0 20p
+tran 20p 800n 0 20p
 let vo = v(out) - v(ref)
-* levels before and after
-meas tran v_before avg vo from=30n to=50n
-meas tran v_after avg vo from=450n to=500n
-* 1% band
-let band = 0.01 * abs(v_after - v_before)
-let err = abs(vo - v_after) - band
-* last band crossing
-meas tran t_last_exit when err=0 cross=last
-* from the input's 50% point
-let settle_ns = (t_last_exit - 50.5n) * 1e9
-print settle_ns
+
+* levels, each judged at least 300 ns after its edge
+meas tran v_dark avg vo from=30n to=50n
+meas tran v_lit avg vo from=360n to=450n
+meas tran v_final avg vo from=760n to=800n
+let step_rise = v_lit - v_dark
+let step_fall = v_final - v_lit
+
+* last exit from the 1% band, from each input 50% point
+let err_rise = abs(vo - v_lit) - 0.01 * abs(step_rise)
+let err_fall = abs(vo - v_final) - 0.01 * abs(step_fall)
+meas tran t_rise_exit when err_rise=0 cross=last from=50.5n to=450n
+meas tran t_fall_exit when err_fall=0 cross=last from=450.5n to=800n
+let settle_rise_ns = (t_rise_exit - 50.5n) * 1e9
+let settle_fall_ns = (t_fall_exit - 450.5n) * 1e9
+let settle_ns = (settle_rise_ns + settle_fall_ns + abs(settle_rise_ns - settle_fall_ns)) / 2
+
+* signed tails in % of the step, positive beyond the final level
+let tail_rise = (vo - v_lit) / step_rise * 100
+let tail_fall = (vo - v_final) / step_fall * 100
+meas tran tail30_rise_pct find tail_rise at=80.5n
+meas tran tail100_rise_pct find tail_rise at=150.5n
+meas tran tail30_fall_pct find tail_fall at=480.5n
+meas tran tail100_fall_pct find tail_fall at=550.5n
+
+print settle_rise_ns settle_fall_ns settle_ns
 .endc
 .end

@@ -4,6 +4,7 @@ Design review of the AMITA plan
 The plan was reviewed before design work by hand calculation of concrete failing cases.
 Each row gives the case, how bad it is, what changed, and the bench or run that now covers it.
 Rows 1 to 7 come from the first round. Row 8 comes from a second reading of the plan against the specification.
+Rows 9 to 13 come from a review of the rules for the corners, and rows 14 to 18 from measurements of the first cut away from typical.
 
 .. list-table::
    :header-rows: 1
@@ -53,4 +54,54 @@ Rows 1 to 7 come from the first round. Row 8 comes from a second reading of the 
      - Every row is judged in the one configuration of kind models, which asks for no DRC, LVS or extraction. A layout script that drops a finger of M2 or shorts N3 to a neighbour would ship, since the benches still read the schematic core.
      - misses layout checks
      - The drawn amplifier core gets a configuration of kind analog of its own, with DRC, LVS and extraction, and the closed-loop rows run on its extracted netlist in the full loop. The core is not drawn yet, so this stands in the pending list.
-     - pending row ``amita_amp_analog``
+     - configuration ``signoff/amita_amp.toml`` (DRC, LVS, extracted bandwidth at tt, slow and fast) and the layout fault
+   * - 9
+     - Cf set so that Rf Cf alone sits above 1.15 times 60 MHz at slow (0.187 pF) leaves slow_lowrc at 2.9 dB of peaking with a one-pole amplifier at 300 MHz.
+     - misses peaking
+     - Cf is sized at slow for bandwidth and at slow_lowrc and fast for peaking, together with M1F's transconductance. It ends near 0.2 pF, and the two rows meet at the slow corners (see the design failures).
+     - bandwidth and peaking rows at every corner
+   * - 10
+     - The order_reduction window of -105 to -75 degrees is looser than the stability row where Cf is small.
+     - misses stability
+     - The window is kept as evidence of the technique, and the locked stability and peaking rows bind near the crossover.
+     - stability, peaking and order_reduction rows
+   * - 11
+     - Moving the output doublet further below the crossover does not repair a 2.3-fold drift, and a defined conductance at OUT fights Rf's loading.
+     - misses stability
+     - The drift is fixed at its source. M3, MF and M1F are one unit, so every current at IN scales with M3's, and the P11 doublet's ratio now spans 0.6 to 1.4 over the corners.
+     - order_reduction rows, ``make doublets``
+   * - 12
+     - A defined conductance at N2 costs about 12 dB of DC gain where slow already measures 52.7 dB.
+     - misses gain or noise
+     - No conductance was added at N2. The unit input device makes P22 and its zero track without it. The gain budget at slow is written stage by stage in the design failures.
+     - open_loop_gain and noise rows
+   * - 13
+     - 2 uA long-channel trim units move P22 against its zero by about 1% a code.
+     - misses the trim's purpose
+     - The legs are short 4 uA sources whose output conductance loads N2. The P22 to zero ratio moves from 0.93 at code 0 to 1.16 at code 7 at tt.
+     - ``make trim``
+   * - 14
+     - The order reduction held at typical only. The openloop phase reached -113 degrees at slow_cold and -64 degrees at slow, because MF's and M1F's currents followed IN's gate voltage (MF 35 to 97 uA).
+     - misses peaking and stability
+     - One input unit for M3, MF, M1F and the replica, with C3 and MF resized to put the zeros back on their poles.
+     - order_reduction rows at every corner, ``make doublets``
+   * - 15
+     - Codes 0 to 7 moved the step's slow tail by less than 3% of itself.
+     - misses the trim's purpose
+     - As row 13.
+     - ``make trim`` at tt and slow
+   * - 16
+     - The hot corners were damped by the doublets' phase lead, which goes once the doublets track.
+     - misses peaking
+     - Cf and M1F's current were set together at the slow corners.
+     - peaking row at slow_lowrc, bandwidth row at slow
+   * - 17
+     - M3L sat 36 mV inside saturation at slow, and M1N fell from 102 uA to 57 uA at the top of the 10 uA pulse.
+     - misses gain and function
+     - M3L runs 2.5 uA a finger, and M1L's line follows M1F's current through two input units at REF.
+     - ``headroom`` row (least margin and M1N's current at the top of the pulse)
+   * - 18
+     - The step bench judged the rising edge only, while the fall back to dark is as much a 10 uA step.
+     - misses settling
+     - The step bench judges the worse of the two edges.
+     - settling and settling_mismatch rows

@@ -4,38 +4,39 @@
 
 * NMOS reference from IBIAS
 XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=5   ; 2 uA a finger from the 10 uA bench current
-XMN1 G1    IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=5   ; 10 uA, so 120 uA of M1L is M1N's share
-XMN3 G3    IBIAS VSS VSS sg13_lv_nmos w=16u l=2u ng=8   ; stage 3 line, 16 uA
-XMN2 G2    IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1    ; trim line, one 2 uA unit
+XMN1 G1    IBIAS VSS VSS sg13_lv_nmos w=14u l=2u ng=7   ; 14 uA, M1N's share of M1L
+XMN3 G3    IBIAS VSS VSS sg13_lv_nmos w=14u l=2u ng=7   ; 14 uA, the input unit's current
+XMN2 G2    IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=2    ; one 4 uA trim unit
 
 * M1F's share follows M1F itself
-* A copy of one M1F finger at the replica level carries 1/12 of M1F's current over
-* every corner, so M1N keeps its share of M1L while M1F's current moves with IN.
-XMT  G1 REF VSS VSS sg13_lv_nmos w=2.5u l=0.2u ng=1     ; one finger of M1F
+* Two input units at the replica level carry 2/28 of M1F's current, so M1L
+* carries M1F's current plus a fixed share for M1N over every corner.
+XMT  G1 REF VSS VSS sg13_lv_nmos w=5u l=0.4u ng=2       ; two input units
 
 * PMOS diodes
-XMP1 G1 G1 VDD VDD sg13_lv_pmos w=15u l=1u ng=3         ; 3 fingers of M1L's 36
-XMP3 G3 G3 VDD VDD sg13_lv_pmos w=6u l=4u ng=4          ; copy of M3L
-XMP2 G2 G2 VDD VDD sg13_lv_pmos w=0.75u l=4u ng=1       ; one trim unit
+XMP1 G1 G1 VDD VDD sg13_lv_pmos w=12u l=1.6u ng=3       ; 3 fingers of M1L's 40
+XMP3 G3 G3 VDD VDD sg13_lv_pmos w=9u l=4u ng=6          ; copy of M3L
+XMP2 G2 G2 VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1        ; copy of one trim leg
 
 * gate line low-pass near 100 kHz
 XR1 G1 VB1 VSS rppd w=0.5u l=200u b=2                   ; about 310 kOhm
-XC1 VB1 VDD cap_cmim w=48u l=48u                        ; 3.5 pF beside M1L's 1.5 pF of gate
+XC1 VB1 VDD cap_cmim w=48u l=48u                        ; 3.5 pF beside M1L's gate
 XR3 G3 VB3 VSS rppd w=0.5u l=200u b=2
 XC3 VB3 VDD cap_cmim w=56u l=56u                        ; 4.7 pF
 XR2 G2 VB2 VSS rppd w=0.5u l=200u b=2
 XC2 VB2 VDD cap_cmim w=56u l=56u
 
-* trim leg into N2, binary weighted in 2 uA units
-* The leg has a gate line of its own. On the stage 3 line, N2's swing reached
-* M3L through the legs' gate-drain capacitance and closed a slow loop.
-XI0A ITRIM VB2 S0 VDD sg13_lv_pmos w=0.75u l=4u ng=1
-XI1A ITRIM VB2 S1 VDD sg13_lv_pmos w=0.75u l=4u ng=1
-XI1B ITRIM VB2 S1 VDD sg13_lv_pmos w=0.75u l=4u ng=1
-XI2A ITRIM VB2 S2 VDD sg13_lv_pmos w=0.75u l=4u ng=1
-XI2B ITRIM VB2 S2 VDD sg13_lv_pmos w=0.75u l=4u ng=1
-XI2C ITRIM VB2 S2 VDD sg13_lv_pmos w=0.75u l=4u ng=1
-XI2D ITRIM VB2 S2 VDD sg13_lv_pmos w=0.75u l=4u ng=1
+* trim leg into N2, binary weighted in 4 uA units
+* The legs are short on purpose. Their output conductance loads N2 and moves
+* P22, while the stage 3 zero, a ratio of transconductances over C3, stays.
+* A long leg only added current, which moves P22 and its zero together.
+XI0A ITRIM VB2 S0 VDD sg13_lv_pmos w=1u l=0.2u ng=1
+XI1A ITRIM VB2 S1 VDD sg13_lv_pmos w=1u l=0.2u ng=1
+XI1B ITRIM VB2 S1 VDD sg13_lv_pmos w=1u l=0.2u ng=1
+XI2A ITRIM VB2 S2 VDD sg13_lv_pmos w=1u l=0.2u ng=1
+XI2B ITRIM VB2 S2 VDD sg13_lv_pmos w=1u l=0.2u ng=1
+XI2C ITRIM VB2 S2 VDD sg13_lv_pmos w=1u l=0.2u ng=1
+XI2D ITRIM VB2 S2 VDD sg13_lv_pmos w=1u l=0.2u ng=1
 
 * source switches, on while their TRIM bit is high
 XS0 S0 T0N VDD VDD sg13_lv_pmos w=2u l=0.13u

@@ -1,0 +1,30 @@
+#!/bin/sh
+# AMITA headroom bench, run by signoff as a command at each corner
+
+# The schematic of the core is read here on purpose. The extracted core is the
+# same circuit at DC (capacitance only), but its devices are renamed one a finger,
+# so their operating points can't be probed by name.
+set -eu
+deck="$SIGNOFF_DIR/headroom.sp"
+{
+    echo "* AMITA headroom, on the schematic"
+    cat "$SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    for cell in amita amita_amp amita_fb amita_replica; do
+        echo ".include $PWD/spice/$cell.spice"
+    done
+    sed -e '1d' -e "s|\$ROOT|$PWD|g" bench/headroom.spice
+} > "$deck"
+
+cd "$SIGNOFF_DIR"
+status=0
+ngspice -b headroom.sp > headroom.log 2>&1 || status=$?
+if [ "$status" -ne 0 ] || grep -qi "error" headroom.log; then
+    cat headroom.log
+    exit 1
+fi
+
+# figures only; a missing one fails the run
+for name in margin_mv margin_amp_mv margin_bias_mv least_device least_at_top m1n_rest_ua m1n_top_ua; do
+    grep -E "^$name = " headroom.log || { echo "headroom: no $name in headroom.log"; exit 1; }
+done

@@ -33,18 +33,63 @@ The noise bench now gives 19.8 nA at tt in `signoff run signoff/amita.toml`.
 Making M3's unit 1.7 um by 2.5 um, for the 4 um2 matching rule, raised IN from 0.472 V to 0.487 V through the narrow-width threshold shift, and M1F rose to 423 uA.
 M1F was cut to 12 fingers and MF to 3, which brought their currents back near 356 uA and 87 uA.
 
-## Open: open-loop gain at the slow corners
+## The order reduction held at typical only
 
-The openloop bench gives 52.7 dB at slow and 52.4 dB at slow_lowrc against 60 dB.
-An operating-point print at slow shows M3L with 0.9 V of source-gate drive at 1.08 V and 125 C, 36 mV inside saturation, so its output conductance rises from 0.40 uS at tt to 2.81 uS and stage 3's gain halves.
-This is not fixed yet. The row stands in signoff/pending until the corners are closed.
+The openloop bench of the first cut gave a phase of -85 to -91 degrees from 3 to 300 MHz at tt, but -113 degrees at slow_cold and -64 degrees at slow.
+MF's current ran from 35 uA at slow_cold to 97 uA at slow, and M1F's from 152 uA to 473 uA, while stage 3 stayed near 15 uA.
+IN sits where the long M3 carries M3L's current, and the short MF and M1F follow another threshold law at that gate voltage.
+A DC run of one long device at 16 uA against single fingers at its gate voltage showed how far: a 0.2 um finger ran 13 to 52 uA over the corners, a 0.5 um finger 26 to 42 uA.
+The fix builds M3, MF, M1F and the replica from one unit of 2.5 um by 0.5 um, so that MF and M1F carry fixed multiples of M3's current.
+Both cancellations then compare transconductances, and the openloop bench now stays between -73.3 and -95.8 degrees at every corner (`signoff sim` of the openloop bench at the five corners, final netlist).
 
-## Open: peaking and phase margin when cold
+## M3L left saturation at slow
 
-The ac bench gives 1.41 dB of peaking at fast and 1.03 dB at slow_cold, and the loop bench gives 42.4 degrees of margin at fast.
-The plan expected the least damped loop at slow_lowrc, which gives only 0.10 dB here. The loop is least damped at -40 C, where the amplifier is fastest against the passives.
-Cf and the doublets are not tuned for the cold corners yet. Both rows stand in signoff/pending.
+M3L ran 36 mV inside saturation at slow with 4 uA a finger and a long channel, which halved stage 3's gain.
+Widening M3L alone (8 fingers) left it 119 mV inside, but IN rose 16 mV, MF fell to 13 mV inside saturation and M1N to 85 uA, and the gain at slow only rose from 52.7 to 54.2 dB.
+The unit input device fixed both, since IN no longer moves MF's current. M3L now runs 2.5 uA a finger with about 150 mV of margin at slow.
 
-## Open: bandwidth at slow
+## The doublets drifted apart after the unit change
 
-The ac bench gives 51.4 MHz at slow against 60 MHz, with worst-case Rf and Cf and the slowest amplifier. The row stands in signoff/pending.
+With the unit at 30 uA, the openloop phase fell to -133 degrees at tt and -138 degrees at fast.
+A fit of the response put both poles below their zeros at every corner (P22 at 7.2 MHz against a zero at 12.7 MHz at tt), which is a sizing error rather than a drift, since the spread over the corners had shrunk to about 15 degrees.
+C3 was raised from 2.1 pF to about 4.6 pF and MF to six units, which put the stage 3 zero back on P22.
+
+## The trim had no authority
+
+Binary legs of 2 uA long-channel sources into N2 moved P22 and its zero together, since the extra current raises both gds2 and gm2.
+A fit of the openloop response at tt gave a P22 to zero ratio of 1.08 at code 0 and 1.22 at code 7 with 2 uA units of 0.2 um legs.
+The legs are now short 4 uA sources whose output conductance loads N2. The same fit gives a ratio of 0.93 at code 0, 1.05 at code 4 and 1.16 at code 7.
+Each code step costs about 0.2 dB of DC gain, because the legs' conductance lowers R2.
+
+## Bandwidth at slow against peaking and noise at slow_lowrc
+
+slow and slow_lowrc share the amplifier and differ only in Rf and Cf, so Cf trades the bandwidth at slow against the damping at slow_lowrc.
+The noise row follows the peaking at slow_lowrc, because the amplifier's noise rises with frequency and the peaking lifts it near 60 MHz.
+It took eight attempts, each measured with the ac, noise and openloop benches at the five corners (`signoff sim`, schematic; attempts 6 to 8 with the extracted wiring of the first layout added as fixed capacitors).
+
+| attempt | change | bandwidth at slow, MHz | peaking at slow_lowrc, dB | noise at slow_lowrc, nA | gain at slow_lowrc, dB |
+| --- | --- | --- | --- | --- | --- |
+| 1 | Cf down to 0.19 pF | 65.3 | 1.75 | 27.5 | 59.9 |
+| 2 | M2 at 3 um, C2 smaller, Cf 0.2 pF | 61.5 | 1.01 | 25.2 | 60.3 |
+| 3 | MFD and M2L narrower for noise, M1N's share up | 61.8 | 0.99 | 25.1 | 60.0 |
+| 4 | input unit at 0.6 um for gain | 59.7 | 1.07 | 26.4 | 60.2 |
+| 5 | M1N at 1.5 um for gain | 57.6 | 0.70 | 23.4 | 59.7 |
+| 6 | M1N and M2 twice as wide, C3 larger | 61.1 | 0.95 | 25.6 | 62.4 |
+| 7 | MF at seven units, MFD and M2L at five fingers | 62.3 | 1.08 | 25.1 | 62.6 |
+| 8 | input unit at 0.4 um, C3 back to 4.9 pF | 61.4 | 0.82 | 23.4 | 61.4 |
+
+Attempts 1 to 5 moved the trade along one line. Attempt 6 won the gain, since gm1N and gm2 rose while the currents stayed, and attempt 8 broke the trade.
+The shorter unit takes about 55 fF off IN, which lowers the noise floor that rises with the capacitance on IN and speeds the loop at the same GBW.
+
+## Open-loop gain at slow
+
+The first resized netlists gave 59.4 to 60.7 dB at slow_lowrc against 60 dB.
+Stage by stage at slow, stage 3 gave 19 (M3's own output conductance dominates), stage 2 gave 18 and the output stage 2.7, because Rf and M1F's output conductance load OUT.
+Doubling the width of M1N and M2 at the same currents (attempt 6 above) raised gm1N and gm2 and gave 62.4 dB. A wider M2 tried earlier with one more M1F unit had lost 1 dB, since the extra unit lowered R1.
+
+## M1N and M2 headroom at the fast and hot crossing
+
+At ff, 1.08 V and 125 C, IN rests at 0.31 V (0.40 V at slow), and OUT rests at IN's level in the dark.
+M1N then sits only 51 mV inside saturation in the dark, and M2 57 mV at the top of the pulse, when N2 falls as M1N gives up current.
+Wider M1N and M2 (ten and sixteen fingers) moved the least margin from M1N to M2 at the same 46 mV, and a narrower input unit (2 um) raised IN by too little to help.
+Every locked corner keeps at least 100 mV. The crossing stays listed in signoff/pending with its figure.
