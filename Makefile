@@ -32,7 +32,7 @@ clean:
 DOUBLET_CORNERS := tt slow slow_cold fast slow_lowrc
 
 .PHONY: doublets
-doublets:
+doublets: layout
 	@mkdir -p build/doublets
 	@for corner in $(DOUBLET_CORNERS); do \
 		$(SIGNOFF) sim signoff/amita.toml openloop --corner $$corner --samples 0 -j 2 \
@@ -53,15 +53,17 @@ layout-png:
 	KLAYOUT_PATH=$(LAYOUT_KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/amita_amp.py -rd png=doc/amita_amp_layout.png
 
 # step bench at every trim code, at typical and slow
-# signoff exits 1 when a row misses, so the printed rows are kept whatever the status.
+# signoff exits 1 when a row misses, so the printed rows are kept whatever the status,
+# while a run that failed shows as an error line in the log and fails the target.
 TRIM_CODES := 0,1,2,3,4,5,6,7
 
 .PHONY: trim
-trim:
+trim: layout
 	@mkdir -p build/trim
 	$(SIGNOFF) sim signoff/amita.toml step --corner tt,slow --samples 0 -j 4 \
 		--at trim=$(TRIM_CODES) --out build/trim/run | tee build/trim/trim.log; \
 		test $${PIPESTATUS[0]} -le 1
+	! grep -qi error build/trim/trim.log
 
 # crossings outside CI, defined in bench/crossings.toml beside the locked corners
 # Benches by block: amplifier openloop and loop, whole loop with the feedback network
@@ -70,9 +72,10 @@ CROSSINGS := slow_cold,fast_hot_low,fast_highrc,slow_lowrc
 CROSSING_BENCHES := openloop loop ac step headroom startup noise
 
 .PHONY: crossings
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
 		--out build/crossings/run | tee build/crossings/crossings.log; \
 		test $${PIPESTATUS[0]} -le 1
+	! grep -qi error build/crossings/crossings.log
 	cp build/crossings/run/spec/table.md build/crossings/table.md

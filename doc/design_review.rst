@@ -68,7 +68,7 @@ Rows 9 to 13 come from a review of the rules for the corners, and rows 14 to 18 
    * - 11
      - Moving the output doublet further below the crossover does not repair a 2.3-fold drift, and a defined conductance at OUT fights Rf's loading.
      - misses stability
-     - The drift is fixed at its source. M3, MF and M1F are one unit, so every current at IN scales with M3's, and the P11 doublet's ratio now spans 0.6 to 1.4 over the corners.
+     - The drift is fixed at its source. M3, MF and M1F are one unit, so every current at IN scales with M3's. The P11 pole over its zero now spans 0.72 to 1.46 over the corners, against 0.54 to 1.97 in the first cut.
      - order_reduction rows, ``make doublets``
    * - 12
      - A defined conductance at N2 costs about 12 dB of DC gain where slow already measures 52.7 dB.
@@ -78,7 +78,7 @@ Rows 9 to 13 come from a review of the rules for the corners, and rows 14 to 18 
    * - 13
      - 2 uA long-channel trim units move P22 against its zero by about 1% a code.
      - misses the trim's purpose
-     - The legs are short 4 uA sources whose output conductance loads N2. The P22 to zero ratio moves from 0.93 at code 0 to 1.16 at code 7 at tt.
+     - The legs are short 4 uA sources whose output conductance loads N2. The step's 30 ns tail at tt moves from +0.021% at code 0 to -0.018% at code 7, through zero near the held code 4.
      - ``make trim``
    * - 14
      - The order reduction held at typical only. The openloop phase reached -113 degrees at slow_cold and -64 degrees at slow, because MF's and M1F's currents followed IN's gate voltage (MF 35 to 97 uA).

@@ -1,7 +1,7 @@
 # AMITA photodiode front end
 
 AMITA is a transimpedance front end for the photodiode of an industrial light-curtain and optical-encoder receiver, on IHP SG13G2 with sg13_lv MOS at 1.2 V.
-A 10 kOhm rppd resistor with a 0.23 pF cap_cmim closes a shunt-feedback loop around a three-stage multipath order-reduction amplifier.
+A 10 kOhm rppd resistor with a 0.19 pF cap_cmim closes a shunt-feedback loop around a three-stage multipath order-reduction amplifier.
 The amplifier has no compensation capacitor. Its stages feed forward so that each zero cancels a pole, which leaves one dominant pole and the gain of three stages without stacked devices.
 The output is read against REF, a replica of the input stage.
 
@@ -20,45 +20,55 @@ The output is read against REF, a replica of the input stage.
 
 ## Results
 
-The figures below come from `signoff run signoff/amita.toml` on the schematic with estimated wire loads, at trim code 4 (TRIM2 high). No layout is drawn yet. Limits are the specification's. A row marked pending stands in signoff/pending with its reason.
+The figures below come from `signoff run` of both configurations in the clean-clone run of `.ci/run` on commit 6e9bf8e, at trim code 4. The core (amita_amp) is drawn, and every row runs on its extracted netlist in the full loop, while the feedback network, the bias block and the replica stay schematics with estimated wire loads. The open-loop gain rows are on the same netlist, since the extraction adds capacitance only. Limits are the specification's.
 
 | row | limit | tt | worst | worst at | status |
 | --- | --- | --- | --- | --- | --- |
 | transimpedance at 1 MHz | 77 to 83 dBOhm | 79.96 | 78.98 | fast | met |
-| bandwidth | at least 60 MHz | 82.9 | 51.4 | slow | pending |
-| peaking | at most 1 dB | 0.17 | 1.41 | fast | pending |
-| input noise, 10 kHz to 60 MHz | at most 25 nA | 19.8 | 22.2 | slow_cold | met |
-| open-loop DC gain | at least 60 dB | 66.7 | 52.4 | slow_lowrc | pending |
-| settling to 1% | at most 30 ns | 14.0 | 24.4 | slow_cold | met |
-| supply current | at most 1.0 mA at tt | 0.785 | | tt | met |
-| phase margin | at least 45 deg | 61.7 | 42.4 | fast | pending |
-| start-up | at most 20 us | 7.8 | 9.8 | slow | met |
+| bandwidth | at least 60 MHz | 87.4 | 61.5 | slow | met |
+| peaking | at most 1 dB | 0.36 | 0.87 | slow_lowrc | met |
+| input noise, 10 kHz to 60 MHz | at most 25 nA | 18.4 | 23.5 | slow_lowrc | met |
+| open-loop DC gain | at least 60 dB | 67.4 | 61.4 | slow_lowrc | met |
+| settling to 1%, worse edge | at most 30 ns | 13.4 | 20.6 | slow | met |
+| supply current | at most 1.0 mA at tt | 0.940 | | tt | met |
+| phase margin | at least 45 deg | 61.8 | 53.6 | fast | met |
+| start-up | at most 20 us | 7.1 | 9.0 | slow | met |
 | function, whole circuit from IBIAS | 77 to 83 dBOhm | 79.96 | 78.98 | fast | met |
-| settling over 20 mismatch samples | at most 30 ns | | 16.1 | tt sample 16 | met |
-| open-loop gain over 20 mismatch samples | at least 60 dB | | 64.6 | tt sample 16 | met |
-| open-loop gain at slow_cold (stretch) | at least 66 dB | | 71.2 | slow_cold | met |
+| settling over 20 mismatch samples | at most 30 ns | | 17.2 | tt sample 14 | met |
+| open-loop gain over 20 mismatch samples | at least 60 dB | | 65.9 | tt sample 19 | met |
+| open-loop gain at slow_cold (stretch) | at least 66 dB | | 68.6 | slow_cold | met |
+| headroom, dark and at the top of a 10 uA pulse (own row, schematic core) | at least 100 mV | 177.5 | 104.6 | slow | met |
+| order reduction, open-loop phase 3 to 300 MHz (own rows) | -105 to -75 deg | -89.6 to -85.3 | -99.1 and -76.5 | fast and slow | met |
+| bandwidth of the drawn core, analog configuration | at least 60 MHz | 87.4 | 61.5 | slow | met, DRC and LVS clean |
 | model bandwidth against transistors | within 10% | | | | pending, no model yet |
 | settling to 0.1% on the model (stretch) | at most 100 ns | | | | not measured, no model yet |
+
+The core's layout covers 8676 um2 (amita_amp.area_um2). The crossings, the trim sweep and the doublet fits are make targets outside CI, and doc/design.md records their results. One crossing misses the headroom row and stands in signoff/pending.
 
 The corners are those of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives), slow_cold (ss, 1.08 V, -40 C), fast (ff, 1.32 V, -40 C, best-case passives) and slow_lowrc (ss, 1.08 V, 125 C, best-case Rf and Cf).
 
 ## Running it
 
-The project needs the `signoff` command of this machine, ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the `signoff` command of this machine, ngspice 45 with the kit's OSDI models, KLayout with its Python module, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ```
-make sim     # the whole circuit at typical, from the bench current (pulse bench, tt)
-make test    # signoff run, whole, on every configuration in signoff/
+make sim         # the whole circuit at typical, from the bench current (pulse bench, tt)
+make test        # unit tests, then the core's layout, then signoff run, whole, on every configuration in signoff/
+make layout      # draws build/layout/amita_amp.gds from layout/amita_amp.py
+make layout-png  # writes doc/amita_amp_layout.png
+make doublets    # pole-zero fit of the openloop bench at the five corners
+make trim        # step bench at trim codes 0 to 7, at tt and slow
+make crossings   # each block's shortest benches at the crossings of bench/crossings.toml
 ```
 
-`.ci/run` installs the Debian packages that the run uses (make, patch), prints signoff/pending and calls `make test`. There are no unit tests yet, since the project has no Python code so far. A whole `.ci/run` on a clean clone took 48 s on 8 cores.
+`.ci/run` installs what the run uses (make and patch from Debian, numpy and pytest from PyPI where they are missing), prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit 6e9bf8e took 3 min 42 s on 8 cores.
 While designing, one bench at one corner is run with `signoff sim signoff/amita.toml BENCH --corner tt`.
 
 ## Ports
 
 | port | kind | level | use |
 | --- | --- | --- | --- |
-| IN | analog input | about 0.49 V at tt | photodiode cathode, photocurrent is drawn out of it |
+| IN | analog input | about 0.41 V at tt | photodiode cathode, photocurrent is drawn out of it |
 | OUT | analog output | REF plus 10 mV per uA | output voltage, read against REF |
 | REF | analog output | the quiescent level of IN | replica reference for the next stage |
 | IBIAS | current input | 10 uA into the pin | bench bias current |
@@ -70,12 +80,16 @@ While designing, one bench at one corner is run with `signoff sim signoff/amita.
 | folder | contents |
 | --- | --- |
 | spice/ | one block a file: amita_amp, amita_fb, amita_bias, amita_replica, and the top amita |
-| bench/ | plain ngspice decks, one a bench, and the photodiode bench model |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
-| doc/ | the design description, the design review table and the design failures |
+| layout/ | the klayout.db script that draws the amplifier core |
+| bench/ | plain ngspice decks, one a bench, the photodiode bench model, the headroom command and the crossing corners |
+| amita/ | the pole-zero fitter of open-loop responses and its doublet table |
+| signoff/ | the two configurations, the copies of the locked limits, and the pending list |
+| tests/ | unit tests of the fitter, their generated cases, and the planted faults |
+| doc/ | the design description, the design review table, the design failures and the layout picture |
 
-The benches share bench/fixture.spice. It feeds the circuit from {vdd}, drives IBIAS from 10 uA with 10 MOhm in parallel and the TRIM pins through 1 kOhm at code 4, and loads OUT and REF with 1 pF each. Every deck drives IN from the photodiode bench model with 1 ns edges.
+The benches share bench/fixture.spice. It feeds the circuit from {vdd}, drives IBIAS from 10 uA with 10 MOhm in parallel and the TRIM pins through 1 kOhm at the held code (the deck parameter `trim`, 4), and loads OUT and REF with 1 pF each. Every deck drives IN from the photodiode bench model with 1 ns edges.
+Each deck that instantiates the top cell includes the schematics of amita and its blocks, and signoff replaces the blocks that a configuration lists, so that the same deck runs the drawn core in both configurations.
 The startup deck ramps the supply, the bench current and the TRIM2 drive itself.
 The openloop and loop benches wire the four blocks themselves so that they can open the loop. The openloop bench closes it at DC through a 1 MH inductor, and the loop bench inserts its injection sources between amita_fb and the amplifier's input.
+The headroom bench is a command (bench/headroom.sh) that runs bench/headroom.spice on the schematic of the core, because the extracted core has its devices renamed one a finger. It takes two operating points, dark and at the held top of a 10 uA pulse.
 There is no logic block in AMITA. The TRIM pins are static and drive three inverters in the bias block.

@@ -13,37 +13,118 @@ Every common-source stage inverts, so the fast feed reaches N2 through stage 2's
 MF (gate on IN) pulls its current through the PMOS diode MFD, and M2L mirrors MFD 1:1 into N2.
 When IN rises, N2 rises on both of its paths, and the direct, nested and three-stage paths all reach OUT inverted.
 
-In these terms G1 = gm(M1F) R1, G2 = (gm(M1N) / gm(M1F)) gm(MF) R2 and G3 = (gm(M2) / gm(MF)) gm(M3) R3, and each pole is set by the node's own capacitance.
-The recursion P_kk = P_33 + A_(k+1) P_(k+1,k+1) asks for P22 = P33 (1 + A3) and P11 = P33 + A2 P22.
-Stage 1's pole is fixed by OUT's load, so we sized the devices for the gains and then chose the cap_cmim on N3 (2.1 pF) and on N2 (0.68 pF) to put P33 and P22 where the recursion wants them.
-The openloop bench at tt gives 66.7 dB of DC gain. Between 5 MHz and 300 MHz its gain times frequency varies by 5.1% (gbw_spread_pct) and its phase stays between -87.1 and -91.4 degrees, so the response is that of one dominant pole near 200 kHz.
+For large A2 and A3 the two cancellations ask for
 
-Currents are from an operating-point print of the closed loop at tt.
+    P22 = 1 / (R2 C2) = (gm2 / (k gmF)) gm3 / C3
+    P11 = 1 / (R1 C1) = (gm1N / gm1F) k gmF / C2
 
-| device | W / L (fingers) | role |
-| --- | --- | --- |
-| M3 | 3.4 / 2.5 um (2) | stage 3, 16 uA |
-| M3L | 6 / 4 um (4) | stage 3 load, gm/Id near 4 for low noise |
-| MF | 7.5 / 0.2 um (3) | fast feed, M1F's finger, about 87 uA |
-| MFD, M2L | 7 / 0.5 um (4) | fast-feed diode and its 1:1 mirror into N2 |
-| M2 | 8.4 / 1 um (4) | stage 2, about 95 uA with the trim leg |
-| M1F | 30 / 0.2 um (12) | direct path, about 356 uA |
-| M1N | 8.5 / 0.5 um (2) | nested path, about 162 uA |
-| M1L | 180 / 1 um (36) | output load, about 518 uA |
+with k the ratio of M2L to MFD. Each right-hand side is a ratio of transconductances over a capacitance, so it only tracks the left-hand side if the currents behind the transconductances scale together.
 
-## Bias, trim and replica
+### One input unit
+
+M3, MF and M1F share the gate voltage IN, and the loop holds IN where M3 carries M3L's current.
+In the first cut M3 was long (2.5 um) and MF and M1F short (0.2 um). Their currents at one gate voltage followed different threshold laws, so MF ran from 35 to 97 uA over the corners and both doublets drifted apart (see the design failures).
+Now every device with its gate on IN is built from one unit, 2.5 um wide and 0.4 um long: M3 is one unit, MF seven, M1F twenty-eight, and the replica device and the bias block's copy at REF use the same unit.
+M3L sets the unit's current (about 15 uA), and the other devices at IN carry fixed multiples of it at every corner, limited by mismatch.
+The price is stage 3's gain, since a 0.4 um M3 has a low output resistance. It is won back in stage 2 and in the output stage, with a long and wide M2 and a wide M1N.
+
+Currents and transconductances come from an operating-point print of the closed loop at tt and slow (a scratch deck of the schematic at trim code 4).
+
+| device | W / L (fingers) | role | tt | slow |
+| --- | --- | --- | --- | --- |
+| M3 | 2.5 / 0.4 um (1) | stage 3, one unit | 15 uA | 14 uA |
+| M3L | 9 / 4 um (6) | stage 3 load | 15 uA | 14 uA |
+| MF | 17.5 / 0.4 um (7) | fast feed, seven units | 106 uA, 1.35 mS | 90 uA, 0.94 mS |
+| MFD, M2L | 8.75 / 0.5 um (5) | fast-feed diode and its 1:1 mirror into N2 | 106 uA | 89 uA |
+| M2 | 37.8 / 3 um (12) | stage 2, with the trim leg | 122 uA | 103 uA |
+| M1F | 70 / 0.4 um (28) | direct path, 28 units | 409 uA, 5.3 mS | 377 uA, 3.9 mS |
+| M1N | 34 / 1 um (8) | nested path | 208 uA | 162 uA |
+| M1L | 160 / 1.6 um (40) | output load | 617 uA | 540 uA |
+
+The DC gain at slow, stage by stage from the same print, is about 17 for stage 3 (M3's own output conductance dominates), 22 for stage 2 and 3.2 for the output stage, where Rf and M1F's output conductance load OUT.
+The openloop bench gives 61.8 dB there and 61.4 dB at slow_lowrc.
+
+### Doublets over the corners
+
+`make doublets` fits 5 poles and 4 zeros to the openloop bench's response from 100 Hz to 300 MHz at each corner, on the extracted core at trim code 4, with amita/fit.py. The table below is its output, with poles fitted above 300 MHz left out.
+
+| corner | DC gain, dB | dominant pole, kHz | P22 doublet, pole / zero, MHz | P11 doublet, pole / zero, MHz | fit error, % |
+| --- | --- | --- | --- | --- | --- |
+| tt | 67.4 | 221 | 3.61 / 3.53 | 52.1 / 50.5 | 0.47 |
+| slow | 61.8 | 179 | 3.33 / 2.82 | 43.2 / 29.7 | 0.86 |
+| slow_cold | 68.6 | 200 | 4.60 / 5.12 | 51.9 / 40.9 | 0.54 |
+| fast | 71.1 | 272 | 5.87 / 6.09 | 72.3 / 100 | 0.29 |
+| slow_lowrc | 61.4 | 208 | 4.07 / 3.47 | 51.8 / 36.1 | 0.47 |
+
+The P22 pole stays within 18% of its zero at every corner, against a factor of 0.44 to 2.3 in the first cut.
+The P11 doublet still drifts from 0.72 (fast) to 1.46 (slow), because OUT's pole is set by Rf and the output conductances, which no transconductance follows. At fast its pole sits below its zero and costs phase near the crossover, and the loop bench still gives 53.6 degrees of margin there.
+The openloop bench's phase from 3 to 300 MHz, in the CI run of commit 6e9bf8e, shows the order reduction at every corner.
+
+| corner | phase, deg |
+| --- | --- |
+| tt | -89.6 to -85.3 |
+| slow | -87.2 to -76.5 |
+| slow_cold | -89.4 to -83.5 |
+| fast | -99.1 to -86.6 |
+| slow_lowrc | -87.2 to -78.6 |
+
+### Speed, peaking and noise
+
+slow and slow_lowrc share the amplifier and differ only in Rf and Cf. Cf (about 0.19 pF) was set for 60 MHz at slow with worst-case passives, and M1F's transconductance at the slow corners damps slow_lowrc with best-case passives.
+The noise row follows the peaking at slow_lowrc, because the amplifier's noise current rises with frequency and the capacitance on IN. The short input unit keeps that capacitance down. MF's seven units refer the noise of every device on N2 to IN through about 1.35 mS.
+
+## Trim
+
+TRIM2 to TRIM0 switch 0 to 7 units of a 4 uA leg from the bias block into N2.
+The legs are short (0.2 um) PMOS sources, so their output conductance loads N2 and raises P22, while the stage 3 zero, a ratio of transconductances over C3, stays. A long-channel leg only added current, which moves P22 and its zero together.
+Each code costs about 0.2 dB of DC gain.
+
+`make trim` runs the step bench at every code at tt and slow, on the extracted core with mismatch off (build/trim/trim.log). A tail is the output's error against its own final level, in % of the step and positive beyond it, 30 ns and 100 ns after the edge's 50% point.
+
+| code | tt, 30 ns rise | tt, 100 ns rise | tt, 30 ns fall | tt, 100 ns fall | slow, 30 ns rise | slow, 100 ns rise | slow, 30 ns fall | slow, 100 ns fall |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 0.0209 | 0.0017 | 0.0226 | 0.0022 | 0.0169 | -0.0180 | -0.0452 | -0.0146 |
+| 1 | 0.0135 | 0.0005 | 0.0150 | 0.0011 | -0.0122 | -0.0230 | -0.0713 | -0.0192 |
+| 2 | 0.0078 | -0.0003 | 0.0091 | 0.0003 | -0.0348 | -0.0265 | -0.0913 | -0.0226 |
+| 3 | 0.0011 | -0.0013 | 0.0021 | -0.0006 | -0.0620 | -0.0309 | -0.1154 | -0.0267 |
+| 4 | -0.0004 | -0.0015 | 0.0005 | -0.0008 | -0.0676 | -0.0311 | -0.1203 | -0.0270 |
+| 5 | -0.0068 | -0.0023 | -0.0061 | -0.0016 | -0.0937 | -0.0352 | -0.1432 | -0.0307 |
+| 6 | -0.0118 | -0.0028 | -0.0112 | -0.0021 | -0.1139 | -0.0381 | -0.1608 | -0.0334 |
+| 7 | -0.0177 | -0.0035 | -0.0173 | -0.0028 | -0.1383 | -0.0417 | -0.1821 | -0.0368 |
+
+The tails move monotonically with the code at both corners. At tt the 30 ns rise tail changes sign between codes 3 and 4 and the fall tail between codes 4 and 5. Code 4 leaves the smallest tails (at most 0.0005% of the step), so code 4 is held at every corner.
+Over the eight codes the 30 ns rise tail at tt moves by 0.039% of the step, about eighty times the larger tail at the held code.
+settle_ns at slow runs from 21.1 ns at code 0 to 20.2 ns at code 7.
+
+## Bias, replica and feedback
 
 The bias block mirrors IBIAS through an NMOS diode. One leg sets the PMOS diode of the stage 3 line VB3, which feeds M3L and the replica's load.
-M1L's line VB1 is set differently. Its PMOS diode carries an IBIAS share meant for M1N and, beside it, the current of one M1F finger whose gate sits on REF.
-M1L therefore carries M1F's current plus a fixed share at every corner and temperature, so M1N keeps its share even though M3 and M1F follow different threshold laws (see the design failures).
+M1L's line VB1 carries an IBIAS share for M1N and, beside it, the current of two input units with their gate on REF, mirrored 13.3 times into M1L.
+M1L therefore carries M1F's current plus a fixed share at every corner, and M1N rests near a third of M1L (208 of 617 uA at tt).
 VB1, VB3 and the trim line VB2 each go through an rppd of about 310 kOhm into a cap_cmim to VDD, a low-pass near 100 kHz, so the diodes' noise does not reach the stages.
 
-The trim leg adds 0 to 7 units of 2 uA into N2, switched on the source side by TRIM2..TRIM0 through three inverters. Code 4 is used at every corner.
-The leg has its own gate line VB2, filtered like the others, because on the stage 3 line the swing of N2 reached M3L through the legs' gate-drain capacitance.
+The replica is one input unit, diode-connected and fed by a copy of M3L, so REF sits where IN settles (0.408 V against 0.406 V at tt). REF carries 10 pF of cap_cmim, which holds the diode's kT/C noise low.
 
-The replica is one M3 unit, diode-connected and fed by two M3L fingers, so it runs at M3's current density. The startup bench at tt settles REF 0.5 mV above OUT, which rests at IN's level.
-REF carries 10 pF of cap_cmim, which holds the diode's kT/C noise low.
+Rf is an rppd 1 um wide and 38.5 um long (9.96 kOhm of transimpedance at tt). Cf is an 11.1 um square cap_cmim.
 
-## Feedback network
+## Headroom and crossings
 
-Rf is an rppd 1 um wide and 38.5 um long, and the noise bench at tt finds 9.96 kOhm of transimpedance at 1 MHz. Cf is a 12.4 um square cap_cmim of about 0.23 pF.
+The headroom bench takes two operating points, dark and at the held top of a 10 uA pulse, and prints the least saturation margin over the amplifying devices and current sources of the core and the bias block. Diode-connected devices, the trim switches and the TRIM inverters are left out. It also prints M1N's current at the top of the pulse (88 uA at slow_cold, 130 uA at slow_lowrc).
+
+`make crossings` runs the openloop, loop, ac, step, headroom, startup and noise benches at the crossings, on the extracted core with mismatch off (build/crossings/crossings.log). fast_hot_low is ff at 1.08 V and 125 C with typical passives, and fast_highrc is ff at 1.32 V and -40 C with worst-case passives, both defined in bench/crossings.toml.
+
+| crossing | bandwidth, MHz | peaking, dB | noise, nA | gain, dB | phase, deg | margin, deg | settling, ns | start-up, us | headroom, mV |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| slow_cold | 73.3 | 0.06 | 14.0 | 68.6 | -89.4 to -83.5 | 71.8 | 16.5 | 8.4 | 209.8 |
+| fast_hot_low | 72.6 | 0.54 | 21.9 | 61.2 | -87.4 to -76.8 | 63.4 | 16.5 | 7.4 | 50.2 |
+| fast_highrc | 87.0 | 0.00 | 14.3 | 71.5 | -96.7 to -86.9 | 65.4 | 10.9 | 8.0 | 205.3 |
+| slow_lowrc | 80.6 | 0.87 | 23.5 | 61.4 | -87.2 to -78.6 | 59.0 | 15.6 | 6.4 | 110.2 |
+
+Every row holds at every crossing except the headroom at fast_hot_low. There IN rests at 0.31 V, and M1N sits 50 mV inside saturation in the dark and M2 56 mV at the top of the pulse. The case stands in signoff/pending, with its three attempts in the design failures.
+
+## Layout
+
+layout/amita_amp.py draws the core from the kit's PCells, one finger a PCell, and wires it by hand. `make layout` writes build/layout/amita_amp.gds, and `make layout-png` writes doc/amita_amp_layout.png.
+The 36 input units (1 M3, 7 MF, 28 M1F) form one interleaved row with M3 at the centre and MF spread in mirrored pairs, and MFD and M2L are interleaved D L D L L D L D L D. Every array has a dummy at each end.
+C2 and C3 are cap_cmim beside and above the transistor rows, clear of FD and OUT, whose wiring sets the fast-feed pole and the output pole.
+signoff/amita_amp.toml judges the drawn core alone: DRC has no violation, LVS matches 11 devices and 7 ports, and the extracted core gives 87.4, 61.5 and 121.0 MHz of bandwidth at tt, slow and fast in the full loop. The core covers 8676 um2. The extraction adds 25 fF to IN, 42 fF to OUT, 37 fF to N2, 60 fF to N3 and 18 fF to FD.

@@ -39,26 +39,26 @@ The openloop bench of the first cut gave a phase of -85 to -91 degrees from 3 to
 MF's current ran from 35 uA at slow_cold to 97 uA at slow, and M1F's from 152 uA to 473 uA, while stage 3 stayed near 15 uA.
 IN sits where the long M3 carries M3L's current, and the short MF and M1F follow another threshold law at that gate voltage.
 A DC run of one long device at 16 uA against single fingers at its gate voltage showed how far: a 0.2 um finger ran 13 to 52 uA over the corners, a 0.5 um finger 26 to 42 uA.
-The fix builds M3, MF, M1F and the replica from one unit of 2.5 um by 0.5 um, so that MF and M1F carry fixed multiples of M3's current.
-Both cancellations then compare transconductances, and the openloop bench now stays between -73.3 and -95.8 degrees at every corner (`signoff sim` of the openloop bench at the five corners, final netlist).
+The fix builds M3, MF, M1F and the replica from one unit, first 2.5 um by 0.5 um and in the final netlist 2.5 um by 0.4 um, so that MF and M1F carry fixed multiples of M3's current.
+Both cancellations then compare transconductances, and the openloop bench now stays between -76.5 and -99.1 degrees at every corner (CI run of commit 6e9bf8e).
 
 ## M3L left saturation at slow
 
 M3L ran 36 mV inside saturation at slow with 4 uA a finger and a long channel, which halved stage 3's gain.
 Widening M3L alone (8 fingers) left it 119 mV inside, but IN rose 16 mV, MF fell to 13 mV inside saturation and M1N to 85 uA, and the gain at slow only rose from 52.7 to 54.2 dB.
-The unit input device fixed both, since IN no longer moves MF's current. M3L now runs 2.5 uA a finger with about 150 mV of margin at slow.
+The unit input device fixed both, since IN no longer moves MF's current. M3L now runs 2.5 uA a finger, and the headroom row holds it and every other current source 100 mV inside saturation at slow.
 
 ## The doublets drifted apart after the unit change
 
 With the unit at 30 uA, the openloop phase fell to -133 degrees at tt and -138 degrees at fast.
 A fit of the response put both poles below their zeros at every corner (P22 at 7.2 MHz against a zero at 12.7 MHz at tt), which is a sizing error rather than a drift, since the spread over the corners had shrunk to about 15 degrees.
-C3 was raised from 2.1 pF to about 4.6 pF and MF to six units, which put the stage 3 zero back on P22.
+C3 was raised from 2.1 pF to about 4.6 pF and MF to six units, which put the stage 3 zero back on P22 (4.9 pF and seven units in the final netlist).
 
 ## The trim had no authority
 
-Binary legs of 2 uA long-channel sources into N2 moved P22 and its zero together, since the extra current raises both gds2 and gm2.
-A fit of the openloop response at tt gave a P22 to zero ratio of 1.08 at code 0 and 1.22 at code 7 with 2 uA units of 0.2 um legs.
-The legs are now short 4 uA sources whose output conductance loads N2. The same fit gives a ratio of 0.93 at code 0, 1.05 at code 4 and 1.16 at code 7.
+Binary legs of 2 uA long-channel sources into N2 moved P22 and its zero together, since the extra current raises both gds2 and gm2, and the eight codes moved the step's tail by under 3% of itself.
+Shortening the 2 uA legs to 0.2 um helped but fell short: a fit of the openloop response at tt gave a P22 to zero ratio of 1.08 at code 0 and 1.22 at code 7.
+The legs are now short 4 uA sources whose output conductance loads N2. The same fit gave a ratio of 0.93 at code 0, 1.05 at code 4 and 1.16 at code 7 on the netlist of that attempt, and `make trim` on the final netlist moves the 30 ns tail at tt from +0.021% to -0.018% of the step.
 Each code step costs about 0.2 dB of DC gain, because the legs' conductance lowers R2.
 
 ## Bandwidth at slow against peaking and noise at slow_lowrc
@@ -93,3 +93,18 @@ At ff, 1.08 V and 125 C, IN rests at 0.31 V (0.40 V at slow), and OUT rests at I
 M1N then sits only 51 mV inside saturation in the dark, and M2 57 mV at the top of the pulse, when N2 falls as M1N gives up current.
 Wider M1N and M2 (ten and sixteen fingers) moved the least margin from M1N to M2 at the same 46 mV, and a narrower input unit (2 um) raised IN by too little to help.
 Every locked corner keeps at least 100 mV. The crossing stays listed in signoff/pending with its figure.
+
+## The benches kept the core's schematic
+
+With the top cell amita listed in signoff/amita.toml beside the drawn core, every deck that instantiates amita ran the core's schematic, since a listed parent hides its child's layout. The ac bench gave 61.8 MHz at slow against 60.2 MHz with the extraction.
+The configuration now lists the four blocks only, and each deck that instantiates amita includes the schematics of the top and its blocks, of which signoff keeps the ones that a configuration does not list.
+
+## The headroom bench could not probe the extracted core
+
+The extracted core has one device a finger under new names, so `@n.xdut.xamp.xm1n...` probes fail there.
+The headroom bench became a command that runs the same deck on the schematic of the core. It is the same circuit at DC, since the extraction adds capacitance only.
+
+## The fit took a pole above the band for the dominant one
+
+At fast, the 5-pole fit placed two nearly equal poles near 2.65 GHz, far above the 300 MHz band, whose step shares were +50 and -50. The fitter took the larger as the dominant pole.
+The dominant pole is now picked among the poles inside the fitted band, and `make doublets` leaves out doublets whose pole lies above it. A unit test holds the case.
