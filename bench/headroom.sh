@@ -13,7 +13,8 @@ deck="$SIGNOFF_DIR/headroom.sp"
     for cell in amita amita_amp amita_fb amita_replica; do
         echo ".include $PWD/spice/$cell.spice"
     done
-    sed -e '1d' -e "s|\$ROOT|$PWD|g" bench/headroom.spice
+    # the deck's own include of the blocks gives way to the lines above
+    sed -e '1d' -e '\|bench/blocks.spice|d' -e "s|\$ROOT|$PWD|g" bench/headroom.spice
 } > "$deck"
 
 cd "$SIGNOFF_DIR"

@@ -1,13 +1,7 @@
 * AMITA noise: input-referred rms noise, 10 kHz to 60 MHz
 
 .include $ROOT/bench/photodiode.spice
-
-* the top and its blocks, for the blocks that a configuration does not list
-.include $ROOT/spice/amita.spice
-.include $ROOT/spice/amita_amp.spice
-.include $ROOT/spice/amita_fb.spice
-.include $ROOT/spice/amita_bias.spice
-.include $ROOT/spice/amita_replica.spice
+.include $ROOT/bench/blocks.spice
 .include $ROOT/bench/fixture.spice
 
 XDUT in out ref ibias trim0 trim1 trim2 vdd 0 amita

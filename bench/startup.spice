@@ -1,13 +1,7 @@
 * AMITA startup: supply ramp to a settled output
 
 .include $ROOT/bench/photodiode.spice
-
-* the top and its blocks, for the blocks that a configuration does not list
-.include $ROOT/spice/amita.spice
-.include $ROOT/spice/amita_amp.spice
-.include $ROOT/spice/amita_fb.spice
-.include $ROOT/spice/amita_bias.spice
-.include $ROOT/spice/amita_replica.spice
+.include $ROOT/bench/blocks.spice
 
 * ramped supply, bias and trim
 VDD  vdd 0 pwl(0 0 1u {vdd})

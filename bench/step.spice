@@ -1,13 +1,7 @@
 * AMITA step: 1% settling and tails of a 10 uA photocurrent step, up and back to dark
 
 .include $ROOT/bench/photodiode.spice
-
-* the top and its blocks, for the blocks that a configuration does not list
-.include $ROOT/spice/amita.spice
-.include $ROOT/spice/amita_amp.spice
-.include $ROOT/spice/amita_fb.spice
-.include $ROOT/spice/amita_bias.spice
-.include $ROOT/spice/amita_replica.spice
+.include $ROOT/bench/blocks.spice
 .include $ROOT/bench/fixture.spice
 
 * up at 50 ns, down at 450 ns

@@ -88,7 +88,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/amita.
 | doc/ | the design description, the design review table, the design failures and the layout picture |
 
 The benches share bench/fixture.spice. It feeds the circuit from {vdd}, drives IBIAS from 10 uA with 10 MOhm in parallel and the TRIM pins through 1 kOhm at the held code (the deck parameter `trim`, 4), and loads OUT and REF with 1 pF each. Every deck drives IN from the photodiode bench model with 1 ns edges.
-Each deck that instantiates the top cell includes the schematics of amita and its blocks, and signoff replaces the blocks that a configuration lists, so that the same deck runs the drawn core in both configurations.
+Each deck that instantiates the top cell includes bench/blocks.spice, the schematics of amita and its blocks, and signoff replaces the blocks that a configuration lists, so that the same deck runs the drawn core in both configurations.
 The startup deck ramps the supply, the bench current and the TRIM2 drive itself.
 The openloop and loop benches wire the four blocks themselves so that they can open the loop. The openloop bench closes it at DC through a 1 MH inductor, and the loop bench inserts its injection sources between amita_fb and the amplifier's input.
 The headroom bench is a command (bench/headroom.sh) that runs bench/headroom.spice on the schematic of the core, because the extracted core has its devices renamed one a finger. It takes two operating points, dark and at the held top of a 10 uA pulse.

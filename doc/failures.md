@@ -97,7 +97,7 @@ Every locked corner keeps at least 100 mV. The crossing stays listed in signoff/
 ## The benches kept the core's schematic
 
 With the top cell amita listed in signoff/amita.toml beside the drawn core, every deck that instantiates amita ran the core's schematic, since a listed parent hides its child's layout. The ac bench gave 61.8 MHz at slow against 60.2 MHz with the extraction.
-The configuration now lists the four blocks only, and each deck that instantiates amita includes the schematics of the top and its blocks, of which signoff keeps the ones that a configuration does not list.
+The configuration now lists the four blocks only, and each deck that instantiates amita includes bench/blocks.spice, the schematics of the top and its blocks, of which signoff keeps the ones that a configuration does not list.
 
 ## The headroom bench could not probe the extracted core
 
