@@ -27,16 +27,19 @@ clean:
 	rm -rf build
 
 # open-loop doublets at every corner, from a pole-zero fit of the openloop bench
-# signoff exits 1 on a missed limit row too, so its status is not used here. A run that
-# failed leaves no complete response, and the fit then fails.
+# signoff exits 1 on a missed limit row too, so as for trim and crossings a run counts
+# as failed on a higher status or an error line in its log.
 DOUBLET_CORNERS := tt slow slow_cold fast slow_lowrc
 
 .PHONY: doublets
 doublets: layout
 	@mkdir -p build/doublets
-	@for corner in $(DOUBLET_CORNERS); do \
+	@set -e; for corner in $(DOUBLET_CORNERS); do \
+		status=0; \
 		$(SIGNOFF) sim signoff/amita.toml openloop --corner $$corner --samples 0 -j 2 \
-			--out build/doublets/$$corner > build/doublets/$$corner.log 2>&1 || true; \
+			--out build/doublets/$$corner > build/doublets/$$corner.log 2>&1 || status=$$?; \
+		test $$status -le 1; \
+		! grep -qi error build/doublets/$$corner.log; \
 	done
 	python3 -m amita.doublets build/doublets $(DOUBLET_CORNERS)
 
