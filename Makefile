@@ -16,8 +16,8 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-# the drawn core is redrawn first, since signoff reads its GDS
-signoff: layout
+# the drawn core is redrawn and the model compiled first, since signoff reads both
+signoff: layout model
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 lock:
@@ -42,6 +42,12 @@ doublets: layout
 		! grep -qi error build/doublets/$$corner.log; \
 	done
 	python3 -m amita.doublets build/doublets $(DOUBLET_CORNERS)
+
+# Verilog-A model for the model bench, compiled from source
+.PHONY: model
+model:
+	@mkdir -p build/model
+	openvaf model/amita.va -o build/model/amita.osdi
 
 # amplifier core layout, redrawn on every call since it takes seconds
 PDK_ROOT ?= /opt/pdk
@@ -82,3 +88,46 @@ crossings: layout
 		test $${PIPESTATUS[0]} -le 1
 	! grep -qi error build/crossings/crossings.log
 	cp build/crossings/run/spec/table.md build/crossings/table.md
+
+# stage currents in nested order from the openloop bench, on the schematic at typical
+# As for trim, a status above 1 or an error line in the log fails the target. A failed
+# command also exits 1, and its summary carries the command's own error line.
+.PHONY: sizing
+sizing:
+	@mkdir -p build/sizing
+	$(SIGNOFF) sim bench/sizing.toml sizing --corner tt --samples 0 -j 2 \
+		--out build/sizing/run | tee build/sizing/sizing.log; \
+		test $${PIPESTATUS[0]} -le 1
+	! grep -qi error build/sizing/sizing.log
+	cp build/sizing/run/spec/sizing/tt/command.log build/sizing/steps.log
+
+# output offset at dark over mismatch samples at typical
+# signoff keeps no values.csv entry for a bench without a row, so amita.offset reads
+# the figure from each sample's run log. Status and log are judged as for trim.
+OFFSET_SAMPLES := 30
+
+.PHONY: offset
+offset: layout
+	@mkdir -p build/offset
+	$(SIGNOFF) sim signoff/amita.toml dark --corner tt --samples $(OFFSET_SAMPLES) -j 2 \
+		--out build/offset/run | tee build/offset/offset.log; \
+		test $${PIPESTATUS[0]} -le 1
+	! grep -qi error build/offset/offset.log
+	python3 -m amita.offset build/offset/run $(OFFSET_SAMPLES) build/offset/offset.md
+
+# datasheet curves, mismatch off, into doc/curve_*.png
+CURVE_CORNERS := tt,slow,slow_cold,fast,slow_lowrc
+
+.PHONY: curves
+curves: layout
+	@mkdir -p build/curves
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	$(SIGNOFF) sim signoff/amita.toml ac openloop --corner $(CURVE_CORNERS) --samples 0 -j 2 \
+		--out build/curves/corners | tee build/curves/corners.log; \
+		test $${PIPESTATUS[0]} -le 1
+	! grep -qi error build/curves/corners.log
+	$(SIGNOFF) sim signoff/amita.toml step noise --corner tt --samples 0 -j 2 \
+		--out build/curves/tt | tee build/curves/tt.log; \
+		test $${PIPESTATUS[0]} -le 1
+	! grep -qi error build/curves/tt.log
+	python3 -m amita.curves build/curves/corners build/curves/tt $(CURVE_CORNERS) doc

@@ -9,6 +9,7 @@ XPD  in 0 photodiode acmag=1
 
 .control
 ac dec 50 1e4 1e9
+wrdata zt.txt v(out) - v(ref)
 let zt = db(v(out) - v(ref))
 meas ac zt_dbohm find zt at=1e6
 meas ac zt_max max zt

@@ -12,6 +12,7 @@ XPD  in 0 photodiode iph0=0 iph1=10u delay=50n width=399n edge=1n
 save out ref
 tran 20p 800n 0 20p
 let vo = v(out) - v(ref)
+wrdata step.txt vo
 
 * levels, each judged at least 300 ns after its edge
 meas tran v_dark avg vo from=30n to=50n
