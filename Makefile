@@ -115,14 +115,14 @@ offset: layout
 	! grep -qi error build/offset/offset.log
 	python3 -m amita.offset build/offset/run $(OFFSET_SAMPLES) build/offset/offset.md
 
-# datasheet curves, mismatch off, into doc/curve_*.png
+# datasheet curves into doc/curve_*.png, and the supply rejection at every corner, mismatch off
 CURVE_CORNERS := tt,slow,slow_cold,fast,slow_lowrc
 
 .PHONY: curves
 curves: layout
 	@mkdir -p build/curves
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
-	$(SIGNOFF) sim signoff/amita.toml ac openloop --corner $(CURVE_CORNERS) --samples 0 -j 2 \
+	$(SIGNOFF) sim signoff/amita.toml ac openloop psrr --corner $(CURVE_CORNERS) --samples 0 -j 2 \
 		--out build/curves/corners | tee build/curves/corners.log; \
 		test $${PIPESTATUS[0]} -le 1
 	! grep -qi error build/curves/corners.log

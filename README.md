@@ -20,7 +20,7 @@ The output is read against REF, a replica of the input stage.
 
 ## Results
 
-The figures below come from `signoff run` of both configurations in the clean-clone run of `.ci/run` on commit 6e9bf8e, at trim code 4. The core (amita_amp) is drawn, and every row runs on its extracted netlist in the full loop, while the feedback network, the bias block and the replica stay schematics with estimated wire loads. The open-loop gain rows are on the same netlist, since the extraction adds capacitance only. Limits are the specification's.
+The figures below come from `signoff run` of both configurations in the clean-clone run of `.ci/run` on commit 0d55bc8, at trim code 4. Both configurations ended SIGNOFF PASS. The core (amita_amp) is drawn, and every row runs on its extracted netlist in the full loop, while the feedback network, the bias block and the replica stay schematics with estimated wire loads. The open-loop gain rows are on the same netlist, since the extraction adds capacitance only. Limits are the specification's.
 
 | row | limit | tt | worst | worst at | status |
 | --- | --- | --- | --- | --- | --- |
@@ -40,28 +40,32 @@ The figures below come from `signoff run` of both configurations in the clean-cl
 | headroom, dark and at the top of a 10 uA pulse (own row, schematic core) | at least 100 mV | 177.5 | 104.6 | slow | met |
 | order reduction, open-loop phase 3 to 300 MHz (own rows) | -105 to -75 deg | -89.6 to -85.3 | -99.1 and -76.5 | fast and slow | met |
 | bandwidth of the drawn core, analog configuration | at least 60 MHz | 87.4 | 61.5 | slow | met, DRC and LVS clean |
-| model bandwidth against transistors | within 10% | | | | pending, no model yet |
-| settling to 0.1% on the model (stretch) | at most 100 ns | | | | not measured, no model yet |
+| model bandwidth against transistors | at most 10% | 1.41 | 1.41 | tt | met |
+| settling to 0.1% on the model (stretch) | at most 100 ns | 21.6 | 31.8 | slow | met |
 
-The core's layout covers 8676 um2 (amita_amp.area_um2). The crossings, the trim sweep and the doublet fits are make targets outside CI, and doc/design.md records their results. One crossing misses the headroom row and stands in signoff/pending.
+The core's layout covers 8676 um2 (amita_amp.area_um2). The crossings, the trim sweep, the doublet fits and the sizing search are make targets outside CI, and doc/design.md records their results. One crossing misses the headroom row and stands in signoff/pending. doc/datasheet.md gives every row at every corner, the curves, the supply rejection and the offset at dark, and doc/port_note.md the move from the 0.5 um original.
 
 The corners are those of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives), slow_cold (ss, 1.08 V, -40 C), fast (ff, 1.32 V, -40 C, best-case passives) and slow_lowrc (ss, 1.08 V, 125 C, best-case Rf and Cf).
 
 ## Running it
 
-The project needs the `signoff` command of this machine, ngspice 45 with the kit's OSDI models, KLayout with its Python module, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the `signoff` command of this machine, ngspice 45 with the kit's OSDI models, OpenVAF, KLayout with its Python module, Python 3 with numpy and pytest (matplotlib too for `make curves`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ```
 make sim         # the whole circuit at typical, from the bench current (pulse bench, tt)
-make test        # unit tests, then the core's layout, then signoff run, whole, on every configuration in signoff/
+make test        # unit tests, then the core's layout and the model, then signoff run, whole, on every configuration in signoff/
 make layout      # draws build/layout/amita_amp.gds from layout/amita_amp.py
 make layout-png  # writes doc/amita_amp_layout.png
+make model       # compiles model/amita.va into build/model/amita.osdi
 make doublets    # pole-zero fit of the openloop bench at the five corners
 make trim        # step bench at trim codes 0 to 7, at tt and slow
 make crossings   # each block's shortest benches at the crossings of bench/crossings.toml
+make sizing      # stage currents set in nested order from the openloop bench, tt, schematic
+make curves      # the datasheet's curves into doc/, and the supply rejection at every corner
+make offset      # output offset at dark over 30 mismatch samples at tt
 ```
 
-`.ci/run` installs what the run uses (make and patch from Debian, numpy and pytest from PyPI where they are missing), prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit 6e9bf8e took 3 min 42 s on 8 cores.
+`.ci/run` installs what the run uses (make and patch from Debian, numpy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout or OpenVAF is missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit 0d55bc8 took 3 min 33 s on 8 cores.
 While designing, one bench at one corner is run with `signoff sim signoff/amita.toml BENCH --corner tt`.
 
 ## Ports
@@ -82,14 +86,17 @@ While designing, one bench at one corner is run with `signoff sim signoff/amita.
 | spice/ | one block a file: amita_amp, amita_fb, amita_bias, amita_replica, and the top amita |
 | layout/ | the klayout.db script that draws the amplifier core |
 | bench/ | plain ngspice decks, one a bench, the photodiode bench model, the headroom command and the crossing corners |
-| amita/ | the pole-zero fitter of open-loop responses and its doublet table |
+| amita/ | the sizing tool (pole-zero fitter, doublet table, nested current search), the model bench, and the offset and curve scripts |
+| model/ | the Verilog-A model of the front end |
 | signoff/ | the two configurations, the copies of the locked limits, and the pending list |
-| tests/ | unit tests of the fitter, their generated cases, and the planted faults |
-| doc/ | the design description, the design review table, the design failures and the layout picture |
+| tests/ | unit tests of the sizing tool, the model fits and the offset script, their generated cases, and the planted faults |
+| doc/ | the design description, the datasheet and its curves, the port note, the design review table, the design failures and the layout picture |
 
 The benches share bench/fixture.spice. It feeds the circuit from {vdd}, drives IBIAS from 10 uA with 10 MOhm in parallel and the TRIM pins through 1 kOhm at the held code (the deck parameter `trim`, 4), and loads OUT and REF with 1 pF each. Every deck drives IN from the photodiode bench model with 1 ns edges.
 Each deck that instantiates the top cell includes bench/blocks.spice, the schematics of amita and its blocks, and signoff replaces the blocks that a configuration lists, so that the same deck runs the drawn core in both configurations.
 The startup deck ramps the supply, the bench current and the TRIM2 drive itself.
 The openloop and loop benches wire the four blocks themselves so that they can open the loop. The openloop bench closes it at DC through a 1 MH inductor, and the loop bench inserts its injection sources between amita_fb and the amplifier's input.
 The headroom bench is a command (bench/headroom.sh) that runs bench/headroom.spice on the schematic of the core, because the extracted core has its devices renamed one a finger. It takes two operating points, dark and at the held top of a 10 uA pulse.
-There is no logic block in AMITA. The TRIM pins are static and drive three inverters in the bias block.
+The model bench is a command (python3 -m amita.model) that fits model/amita.va to the blocks at each corner, runs it in the same loop and load as the transistors, and prints the bandwidth error and the model's 0.1% settling. The psrr and dark benches have no rows and are run by `make curves` and `make offset`.
+
+There is no logic block in AMITA. The TRIM pins are static and drive three inverters in the bias block, so the project has no logic bench and no OpenROAD flow.

@@ -68,6 +68,21 @@ The openloop bench's phase from 3 to 300 MHz, in the CI run of commit 6e9bf8e, s
 | fast | -99.1 to -86.6 |
 | slow_lowrc | -87.2 to -78.6 |
 
+### Stage currents set in nested order
+
+`make sizing` runs the nested procedure of A New Multipath Amplifier Design Technique for Enhancing Gain Without Sacrificing Bandwidth (Section 4) with amita/sizing.py. It rewrites the amplifier's schematic with M2L's and M1L's finger widths scaled, runs the openloop deck, fits 6 poles and 5 zeros, and compares each doublet's pole with its zero. M3L's stage 3 current is held. M2L sets stage 2's current and the P22 doublet, and M1L sets stage 1's current and the P11 doublet. Before every trial of M1L the search brings P22 back within 5% of its zero.
+
+The run at tt on the schematic (build/sizing/steps.log) took 7 simulations.
+
+| step | M2L scale | M1L scale | M2L, uA | M1L, uA | P22 pole / zero, MHz | P11 pole / zero, MHz |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 (drawn) | 1.000 | 1.000 | 105.9 | 616.7 | 4.78 / 4.54 | 62.0 / 58.1 |
+| 3 | 0.953 | 1.000 | 101.6 | 616.7 | 4.77 / 4.77 | 62.0 / 54.9 |
+| 5 | 1.007 | 1.250 | 106.2 | 762.4 | 5.06 / 5.06 | 68.4 / 79.7 |
+| 7 (final) | 1.007 | 1.039 | 106.6 | 639.4 | 4.75 / 4.53 | 62.9 / 62.2 |
+
+At the drawn sizes both poles sit above their zeros, P22 by 5.2% and P11 by 6.6%, so the drawn design just misses the tool's 5% criterion at tt. The tool closes it with M2L 0.7% and M1L 3.9% wider (22 uA more in M1L). We keep the drawn sizes. The held trim code already sets the P22 tail at tt (see Trim), and the P11 doublet moves from 0.72 to 1.46 of its zero over the corners, far more than the 6.6% at tt. The tool works on the schematic, because it rescales devices there. Its P22 sits higher than the extracted core's (4.78 against 3.61 MHz in the doublet table), and the cause of that difference was not looked into.
+
 ### Speed, peaking and noise
 
 slow and slow_lowrc share the amplifier and differ only in Rf and Cf. Cf (about 0.19 pF) was set for 60 MHz at slow with worst-case passives, and M1F's transconductance at the slow corners damps slow_lowrc with best-case passives.
@@ -121,6 +136,53 @@ The headroom bench takes two operating points, dark and at the held top of a 10 
 | slow_lowrc | 80.6 | 0.87 | 23.5 | 61.4 | -87.2 to -78.6 | 59.0 | 15.6 | 6.4 | 110.2 |
 
 Every row holds at every crossing except the headroom at fast_hot_low. There IN rests at 0.31 V, and M1N sits 50 mV inside saturation in the dark and M2 56 mV at the top of the pulse. The case stands in signoff/pending, with its three attempts in the design failures.
+
+## The model
+
+model/amita.va is the front end in Verilog-A, for OpenVAF. Each stage is a node with a unit conductance and a capacitance, so it reads as x = a u / (1 + s/p). With u = V(IN) - vq:
+
+    x3  = a3 (u + e3) / (1 + s/p33)              stage 3
+    xf  = (u + e2) / (1 + s/pfd)                 fast feed through the diode node FD
+    x2  = a2 (xf + x3) / (1 + s/p22)             stage 2 sums the feed and stage 3
+    x1  = a1 (u + e1 + x2) / (1 + s/p11)         stage 1 sums the direct path and stage 2
+    OUT = vq - x1 (1 - s/zrhp)                   inverted, with M1F's gate-drain feedthrough
+
+IN carries cin to VSS and cm to OUT, Rf and Cf run from OUT to IN with Rf's thermal noise, and REF is vref behind the replica's resistance and capacitance with its own noise. e1, e2 and e3 are the paths' input noise (white, and flicker on stage 3).
+
+The model bench (amita/model.py, a command bench in signoff/amita.toml) fits these parameters at each corner. One deck runs the blocks from signoff's netlist, with the extracted core:
+
+- the amplifier with its loads, the loop closed at DC only (as the openloop bench does), for the open-loop gain, the input admittance and the output noise,
+- amita_fb driven from each side, for Rf, Cf and its capacitance at IN,
+- REF driven by a test current, for the replica's resistance, capacitance and noise.
+
+The fitter of the sizing tool gives the starting poles and zeros, and a Levenberg-Marquardt fit of the form above sets a1 to zrhp. cin and cm come from Y = s (cin + cm (1 - H)), and the noise terms from a least-squares fit of OUT's density with every term kept at or above zero. The bench then runs the transistors' closed loop (the top cell) and the model in the same fixture and load, and prints the two bandwidths, bw_error_pct and, on the model, settle_0p1_ns: the last exit from 0.1% of a 10 uA step over a 2 us record. The model's figures end in _model and the transistors' in _extracted.
+
+Fitted parameters in the CI run of commit 0d55bc8:
+
+| corner | a1 | a2 | a3 | DC gain, dB | p33, kHz | p22, MHz | p11, MHz | pfd, MHz | zrhp, GHz | cin, fF | cm, fF | Rf, kOhm | Cf, fF | worst fit error, % |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 10.13 | 13.38 | 16.17 | 67.4 | 221 | 3.86 | 58.0 | 785 | 11.8 | 271 | 36 | 9.96 | 187 | 0.47 |
+| slow | 8.94 | 8.43 | 15.15 | 61.8 | 179 | 3.35 | 47.6 | 580 | 8.8 | 258 | 35 | 11.17 | 205 | 0.86 |
+| slow_cold | 12.39 | 8.53 | 24.36 | 68.6 | 200 | 4.59 | 52.5 | 778 | 12.9 | 272 | 35 | 10.85 | 205 | 0.54 |
+| fast | 10.37 | 15.13 | 21.91 | 71.1 | 272 | 5.97 | 73.0 | 982 | 14.2 | 289 | 37 | 8.89 | 168 | 0.33 |
+| slow_lowrc | 8.41 | 8.11 | 16.01 | 61.4 | 208 | 4.07 | 51.9 | 587 | 8.9 | 258 | 35 | 9.15 | 168 | 0.62 |
+
+The white input noise of the paths at tt is 2.5 nV/rtHz for the direct path (M1F), 6.6 nV/rtHz for the fast feed and 12 nV/rtHz for stage 3, close to the budget of the architecture (2.3, 6.7 and 17). The noise fit misses OUT's density by up to 12% at single frequencies.
+
+Agreement in the same run:
+
+| corner | bandwidth, extracted, MHz | bandwidth, model, MHz | error, % | peaking, extracted / model, dB | noise, extracted / model, nA | 0.1% settling on the model, ns |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 87.36 | 86.13 | 1.41 | 0.36 / 0.33 | 18.4 / 19.2 | 21.6 |
+| slow | 61.51 | 60.64 | 1.41 | 0.27 / 0.24 | 19.2 / 19.7 | 31.8 |
+| slow_cold | 73.30 | 72.42 | 1.20 | 0.06 / 0.05 | 14.0 / 14.6 | 20.0 |
+| fast | 120.99 | 119.51 | 1.23 | 0.51 / 0.47 | 16.4 / 17.3 | 19.8 |
+| slow_lowrc | 80.59 | 79.70 | 1.11 | 0.87 / 0.78 | 23.5 / 24.2 | 25.4 |
+
+The model runs about 1.2% slow at every corner, and the cause of that steady offset was not isolated. One known approximation is that the open-loop gain is measured with Rf's far end at AC ground, while in the loop that end moves with IN. Its error grows as Rf falls. With Rf at a tenth of its value (the planted fault feedback_resistor_short) the model runs 19% fast at slow_lowrc, and the model_bandwidth row catches it.
+The slowest 0.1% settling is at slow (31.8 ns), where both doublets sit above their zeros and leave the largest positive residues.
+
+The model is built for the extracted core. Run with `--schematic` at tt, the same fit lands in another minimum (a3 of 0.1, 2.3% error), because the schematic's response also shows a doublet near 85 kHz, yet the bandwidth still agrees within 1.7%.
 
 ## Layout
 

@@ -108,3 +108,25 @@ The headroom bench became a command that runs the same deck on the schematic of 
 
 At fast, the 5-pole fit placed two nearly equal poles near 2.65 GHz, far above the 300 MHz band, whose step shares were +50 and -50. The fitter took the larger as the dominant pole.
 The dominant pole is now picked among the poles inside the fitted band, and `make doublets` leaves out doublets whose pole lies above it. A unit test holds the case.
+
+## The first model faults were not caught
+
+The second circuit fault must move a figure of the model and fail a locked row through the model bench. Four slips were tried in a copy of the project, with the model bench at the five corners.
+
+| slip | worst bandwidth error, % | result |
+| --- | --- | --- |
+| Cf's lower plate on VSS | 1.3 | the model followed, and its 0.1% settling rose to 118.6 ns at fast |
+| the same, aimed at model_settling | | a stretch row gates nothing, so the faults check judged nothing |
+| the replica's load on VB1 at the top | 6.1 (slow_cold) | not caught |
+| VB1 and VB3 swapped at the amplifier | 9.0 (slow_cold) | not caught |
+| Rf drawn at a tenth of its length | 18.8 (slow_lowrc) | caught by model_bandwidth |
+
+The model follows every slip that keeps the loop's structure, because it is fitted to the same blocks. The last slip breaks one of its approximations, the open-loop gain taken with Rf's far end at AC ground, so the model parts from the transistors. It stands as tests/faults/feedback_resistor_short.patch.
+
+## The model's fit on the schematic core
+
+Run with `--schematic` at tt, the model bench's fit of the consolidated form lands in another minimum (a3 of 0.1, p11 of 6.5 MHz, 2.3% error), because the schematic's open-loop response also shows a doublet near 85 kHz that the extracted core's does not. The bandwidth still agrees within 1.7%. The configuration simulates the extracted core, where every fit is below 0.9% error, so the start of the fit was left as it is.
+
+## The drawn sizes against the sizing tool
+
+`make sizing` at tt on the schematic puts P22 5.2% and P11 6.6% above their zeros at the drawn sizes, just outside its 5% criterion. It closes both with M2L 0.7% and M1L 3.9% wider. The drawn sizes were kept, for the reasons given in the design description.

@@ -21,7 +21,7 @@ The reasons, stage by stage:
 
 ## The pole recursion in this loop
 
-For the consolidated form, Section 3 of the multipath paper asks for P_kk = P_nn + A_(k+1) P_(k+1,k+1), here with n = 3. The model bench fits the consolidated form to the extracted amplifier's open-loop response at each corner (amita/model.py, with the loop's loads kept). Its figures at tt, from `signoff sim signoff/amita.toml model --corner tt` (run folder build/lead/m2), are:
+For the consolidated form, Section 3 of the multipath paper asks for P_kk = P_nn + A_(k+1) P_(k+1,k+1), here with n = 3. The model bench fits the consolidated form to the extracted amplifier's open-loop response at each corner (amita/model.py, with the loop's loads kept). Its figures at tt, from the model bench in the CI run of commit 0d55bc8, are:
 
 | quantity | fitted | from the recursion |
 | --- | --- | --- |
