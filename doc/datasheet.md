@@ -71,9 +71,9 @@ One case is not met, and stands in signoff/pending with its best figure:
 
 | case | limit | best figure | status |
 | --- | --- | --- | --- |
-| headroom at the fast and hot crossing (ff, 1.08 V, 125 C), outside the locked corners | at least 100 mV | 50.2 mV (`make crossings`) | unmet after three recorded attempts |
+| headroom at the fast and hot crossing (ff, 1.08 V, 125 C), outside the locked corners | at least 100 mV | 50.2 mV (`make crossings`) | unmet after four recorded attempts, out of reach with one input unit |
 
-At that crossing IN rests at 0.31 V, M1N sits 50 mV inside saturation in the dark and M2 56 mV at the top of a 10 uA pulse. Every other row holds there. No locked row is pending.
+At that crossing IN rests at 0.31 V, M1N sits 50 mV inside saturation in the dark and M2 56 mV at the top of a 10 uA pulse. M1N's margin and M2's share the room between OUT's level and M1N's threshold, so widening one moves the shortfall to the other. Every other row holds there. No locked row is pending.
 
 ## Curves
 

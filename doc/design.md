@@ -135,7 +135,7 @@ The headroom bench takes two operating points, dark and at the held top of a 10 
 | fast_highrc | 87.0 | 0.00 | 14.3 | 71.5 | -96.7 to -86.9 | 65.4 | 10.9 | 8.0 | 205.3 |
 | slow_lowrc | 80.6 | 0.87 | 23.5 | 61.4 | -87.2 to -78.6 | 59.0 | 15.6 | 6.4 | 110.2 |
 
-Every row holds at every crossing except the headroom at fast_hot_low. There IN rests at 0.31 V, and M1N sits 50 mV inside saturation in the dark and M2 56 mV at the top of the pulse. The case stands in signoff/pending, with its three attempts in the design failures.
+Every row holds at every crossing except the headroom at fast_hot_low. There IN rests at 0.31 V, and M1N sits 50 mV inside saturation in the dark and M2 56 mV at the top of the pulse. The case stands in signoff/pending. Its four attempts, and the operating points that show why more width cannot close it with one input unit, are in the design failures.
 
 ## The model
 

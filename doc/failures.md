@@ -94,6 +94,15 @@ M1N then sits only 51 mV inside saturation in the dark, and M2 57 mV at the top 
 Wider M1N and M2 (ten and sixteen fingers) moved the least margin from M1N to M2 at the same 46 mV, and a narrower input unit (2 um) raised IN by too little to help.
 Every locked corner keeps at least 100 mV. The crossing stays listed in signoff/pending with its figure.
 
+A fourth attempt took M1N to 12 fingers and M2 to 28, 1.5 and 2.3 times their width, on the schematic core (headroom bench at fast_hot_low and the locked corners). M1N's dark margin rose to 97 mV, but M2 still had 50 mV at the top of the pulse, and slow fell to 98 mV, below its row. The operating points at fast_hot_low show why.
+
+| quantity | drawn | fourth attempt |
+| --- | --- | --- |
+| M1N, Vgs / Vdsat / Vds (dark), V | 0.382 / 0.262 / 0.312 | 0.310 / 0.222 / 0.319 |
+| M2, Vgs / Vdsat / Vds (top of the pulse), V | 0.415 / 0.296 / 0.352 | 0.306 / 0.231 / 0.282 |
+
+OUT rests at IN's level, 0.31 V, and N2 sits at M1N's Vgs, Vth plus its overdrive (Vth is 0.126 V there). So M1N's margin in the dark and M2's at the top add up to about 0.31 V plus M1N's Vth, less both Vdsat, less N2's 30 mV drop at the top of the pulse. Toward moderate inversion PSP's Vdsat stops following the overdrive (M1N in the fourth attempt has 0.184 V of overdrive and 0.222 V of Vdsat), so a wider device lowers its Vdsat by less than it lowers its own Vgs. The sum came to 100 mV in the drawn design and 150 mV in the fourth attempt, against the 200 mV that two 100 mV margins need. More width only moves the shortfall between M1N and M2 and adds capacitance to N2 and N3. The way out is a higher IN at ff and 125 C, which the one input unit fixes, and a longer unit was the first cut's failure over the corners. The case therefore stays unmet, with 50.2 mV as its best figure.
+
 ## The benches kept the core's schematic
 
 With the top cell amita listed in signoff/amita.toml beside the drawn core, every deck that instantiates amita ran the core's schematic, since a listed parent hides its child's layout. The ac bench gave 61.8 MHz at slow against 60.2 MHz with the extraction.
