@@ -31,10 +31,7 @@ def read_corners(folder, bench, name, corners):
     responses = {}
     for corner in corners:
         path = run_file(folder, bench, corner, name)
-        try:
-            responses[corner] = read_response(path)
-        except ResponseError as error:
-            raise CurveError(str(error)) from None
+        responses[corner] = read_response(path)
     return responses
 
 
@@ -65,10 +62,7 @@ def transimpedance(responses, path):
 
 def read_step(folder, corner):
     path = run_file(folder, "step", corner, "step.txt")
-    try:
-        time, vo = read_trace(path)
-    except ResponseError as error:
-        raise CurveError(str(error)) from None
+    time, vo = read_trace(path)
     if time[0] * 1e9 > RISE_NS + EDGE_WINDOW_NS[0] or time[-1] * 1e9 < FALL_NS + EDGE_WINDOW_NS[1]:
         raise CurveError(f"{path}: runs from {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, short of both edges")
     return time, vo
@@ -93,10 +87,7 @@ def step(corner, trace, path):
 
 def read_noise(folder, corner):
     path = run_file(folder, "noise", corner, "noise.txt")
-    try:
-        freq, density = read_spectrum(path)
-    except ResponseError as error:
-        raise CurveError(str(error)) from None
+    freq, density = read_spectrum(path)
     if not np.all(density > 0):
         raise CurveError(f"{path}: the density is not positive everywhere")
     return freq, density
@@ -147,7 +138,7 @@ def main(argv=None):
         opened = read_corners(corner_run, "openloop", "openloop.txt", corners)
         trace = read_step(tt_run, "tt")
         spectrum = read_noise(tt_run, "tt")
-    except CurveError as error:
+    except (CurveError, ResponseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

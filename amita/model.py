@@ -227,7 +227,6 @@ ac dec 20 100 1e9
 wrdata amplifier.txt v(out) / v(in)
 wrdata input.txt i(vsense) / v(in)
 wrdata feedback_transfer.txt i(vfi)
-wrdata feedback_out.txt -i(vfo)
 wrdata feedback_in.txt -i(vgi)
 noise v(out) vac dec 20 100 1e9
 setplot previous
@@ -331,7 +330,6 @@ def fit_blocks(folder, log):
     cin, cm = fit_input(freq, admittance, h)
 
     freq_fb, transfer = _read(folder, "feedback_transfer.txt", read_response)
-    _, out_side = _read(folder, "feedback_out.txt", read_response)
     _, in_side = _read(folder, "feedback_in.txt", read_response)
     conductance, cf = fit_admittance(freq_fb, transfer)
     _, cfin = fit_admittance(freq_fb, in_side - transfer)

@@ -31,11 +31,19 @@ def run(deck, folder, name):
         handle.write(log)
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exited with status {result.returncode}, see {name}.log")
-    # ngspice keeps going after many errors, so a run that printed one has failed
-    for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise SimulationError(f"{path}: {line.strip()}")
+    found = error_line(log)
+    if found:
+        raise SimulationError(f"{path}: {found[1]}")
     return log
+
+
+def error_line(log):
+    """The first line of LOG that reports an error, as (line number, text), or None."""
+    # ngspice keeps going after many errors, so a run that printed one has failed
+    for number, line in enumerate(log.splitlines(), 1):
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            return number, line.strip()
+    return None
 
 
 def figures(log, names):

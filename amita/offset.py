@@ -6,6 +6,8 @@ import re
 import statistics
 import sys
 
+from amita.ngspice import error_line
+
 BENCH = "dark"
 CORNER = "tt"
 FIGURE = "dark_offset_mv"
@@ -24,10 +26,12 @@ def read_figure(path):
     except OSError as error:
         raise OffsetError(f"{path}: cannot read the run's log ({error.strerror})") from None
 
+    found = error_line("\n".join(lines))
+    if found:
+        raise OffsetError(f"{path}:{found[0]}: {found[1]}")
+
     words = []
     for number, line in enumerate(lines, 1):
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise OffsetError(f"{path}:{number}: {line.strip()}")
         match = FIGURE_LINE.match(line)
         if match:
             words.append((number, match.group(1)))
