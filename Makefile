@@ -49,17 +49,19 @@ model:
 	@mkdir -p build/model
 	openvaf model/amita.va -o build/model/amita.osdi
 
-# amplifier core layout, redrawn on every call since it takes seconds
+# block layouts, then the assembled top, redrawn on every call since they take seconds
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
-LAYOUT_KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
+LEAF_LAYOUTS := $(filter-out layout/drawing.py,$(wildcard layout/amita_*.py))
 
 .PHONY: layout layout-png
 layout:
-	KLAYOUT_PATH=$(LAYOUT_KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/amita_amp.py
+	@set -e; for script in $(LEAF_LAYOUTS); do echo "$(DRAW) $$script"; $(DRAW) $$script; done
+	@if [ -f layout/amita.py ]; then echo "$(DRAW) layout/amita.py"; $(DRAW) layout/amita.py; fi
 
-layout-png:
-	KLAYOUT_PATH=$(LAYOUT_KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/amita_amp.py -rd png=doc/amita_amp_layout.png
+layout-png: layout
+	$(DRAW) layout/amita_amp.py -rd png=doc/amita_amp_layout.png
 
 # step bench at every trim code, at typical and slow
 # signoff exits 1 when a row misses, so the printed rows are kept whatever the status,

@@ -2,8 +2,11 @@
 
 import math
 import os
+import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, snap  # noqa: E402
+from klayout.db import DTrans as Trans  # noqa: E402
 
 # devices: kind, drain, gate, source, total width and length in um, fingers
 DEVICES = {
@@ -46,63 +49,17 @@ TRACKS = ['FD', 'N3', 'N2', 'OUT']
 # FD stays off the spine because the wire there would lower its pole.
 LOCAL = {'FD': 'M3'}
 
-GRID = 0.005
 UNIT_GAP = 0.3
 ARRAY_GAP = 1.0
 ROW_GAP = 1.0
 TRACK_PITCH = 0.55
 SLOT_PITCH = 0.6
 
-LAYERS = {
-    'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Metal2': (10, 0),
-    'Metal3': (30, 0), 'Metal3.pin': (30, 2), 'Metal3.text': (30, 25),
-    'Metal4': (50, 0), 'Metal5': (67, 0), 'TopMetal1': (126, 0), 'NWell': (31, 0),
-}
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = 'sg13g2'
-top = layout.create_cell('amita_amp')
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = Drawing('amita_amp')
+rect, pcell, place, via, boxes = drawing.rect, drawing.pcell, drawing.place, drawing.via, drawing.boxes
 column = {net: -2.0 - 0.8 * index for index, net in enumerate(NETS)}
 reach = {net: [] for net in NETS + list(LOCAL)}
-
-
-# drawing helpers
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
-
-
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, 'SG13_dev', params)
-    return pcells[key]
-
-
-def place(name, x, y, rotation=0, mirror=False, **params):
-    cell = pcell(name, **params)
-    trans = db.DTrans(rotation, mirror, snap(x), snap(y))
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return cell, trans
-
-
-def via(bottom, top_layer, x, y, rotation=0):
-    place('via_stack', x, y, rotation, b_layer=bottom, t_layer=top_layer, vn_columns=1, vn_rows=1)
-
-
-def boxes(placed, name):
-    cell, trans = placed
-    region = db.Region(cell.begin_shapes_rec(layer[name])).merged()
-    found = [trans * polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
-    return sorted(found, key=lambda box: box.left)
 
 
 def to_spine(net, name, y, x_start, x_end, half):
@@ -150,7 +107,7 @@ def draw_row(arrays, y):
             _, drain, gate, source, width, length, fingers = DEVICES[name]
             params = dict(w=f'{snap(width / fingers):.3f}u', l=f'{length:.3f}u', ng='1')
             mirror = index % 2 == 1
-            outline = boxes((pcell(kind, **params), db.DTrans()), 'Activ')[0]
+            outline = boxes((pcell(kind, **params), Trans()), 'Activ')[0]
             shift = outline.left + outline.right if mirror else 0.0
             unit = place(kind, x + shift, y_active, 2 if mirror else 0, mirror, **params)
             active = boxes(unit, 'Activ')[0]
@@ -295,18 +252,7 @@ for net in reach:
     rect('Metal3', x - 0.2, low - 0.3, x + 0.2, high + 0.3)
     if net in PORTS:
         middle = snap((low + high) / 2)
-        rect('Metal3.pin', x - 0.2, middle - 0.25, x + 0.2, middle + 0.25)
-        top.shapes(layer['Metal3.text']).insert(db.DText(net, db.DTrans(x, middle)))
+        drawing.label(net, 'Metal3', x, middle)
 
-os.makedirs('build/layout', exist_ok=True)
-layout.write('build/layout/amita_amp.gds')
-
-# picture for the documents (klayout -rd png=PATH)
-if globals().get('png'):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout('build/layout/amita_amp.gds')
-    view.load_layer_props(os.path.join(os.environ['KLAYOUT_PATH'], 'tech', 'sg13g2.lyp'))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 900)
+# picture for the documents with -rd png=PATH
+drawing.write(globals().get('png'))
