@@ -62,6 +62,7 @@ layout:
 
 layout-png: layout
 	$(DRAW) layout/amita_amp.py -rd png=doc/amita_amp_layout.png
+	$(DRAW) layout/amita.py -rd png=doc/amita_layout.png
 
 # step bench at every trim code, at typical and slow
 # signoff exits 1 when a row misses, so the printed rows are kept whatever the status,
@@ -133,3 +134,16 @@ curves: layout
 		test $${PIPESTATUS[0]} -le 1
 	! grep -qi error build/curves/tt.log
 	python3 -m amita.curves build/curves/corners build/curves/tt $(CURVE_CORNERS) doc
+
+# DC input range: the step bench over DC photocurrent at every corner
+# Status and log are judged as for trim.
+RANGE_CURRENTS := 0,5u,10u,15u,20u,25u,30u
+
+.PHONY: input-range
+input-range: layout
+	@mkdir -p build/input_range
+	$(SIGNOFF) sim signoff/amita.toml step --corner $(CURVE_CORNERS) --samples 0 -j 4 \
+		--at idc=$(RANGE_CURRENTS) --out build/input_range/run | tee build/input_range/run.log; \
+		test $${PIPESTATUS[0]} -le 1
+	! grep -qi error build/input_range/run.log
+	python3 -m amita.input_range build/input_range/run/spec/values.csv $(CURVE_CORNERS) build/input_range/range.md

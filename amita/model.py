@@ -5,6 +5,7 @@ import os
 import sys
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from amita import ngspice
 from amita.fit import FitError, doublets, fit_response
@@ -40,37 +41,6 @@ def paths(freq, stages):
     return out, middle / (1 + s / (2 * math.pi * stages["pfd"])), middle * stage(stages["a3"], stages["p33"])
 
 
-def _least_squares(residual, start, iterations=200):
-    # Levenberg-Marquardt with a forward-difference Jacobian
-    params = np.array(start, dtype=float)
-    error = residual(params)
-    cost = float(error @ error)
-    damping = 1e-3
-    for _ in range(iterations):
-        jacobian = np.empty((len(error), len(params)))
-        for index in range(len(params)):
-            shifted = params.copy()
-            shifted[index] += 1e-7
-            jacobian[:, index] = (residual(shifted) - error) / 1e-7
-        improved = False
-        while damping < 1e10:
-            normal = jacobian.T @ jacobian
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -jacobian.T @ error)
-            trial = params + step
-            with np.errstate(all="ignore"):
-                trial_error = residual(trial)
-            trial_cost = float(trial_error @ trial_error)
-            if np.isfinite(trial_cost) and trial_cost < cost:
-                improved = cost - trial_cost > 1e-12 * cost
-                params, error, cost = trial, trial_error, trial_cost
-                damping = max(damping / 3, 1e-12)
-                break
-            damping *= 4
-        if not improved:
-            break
-    return params
-
-
 def _start(freq, h):
     # The general fit places the dominant pole and the doublets. The zero paired with P22 is
     # P33 (1 + A3), and the one paired with P11 is P33 (1 + A2 (1 + A3)).
@@ -101,8 +71,9 @@ def fit_amplifier(freq, h):
     start = _start(freq, h)
     residual = lambda logs: (lambda ratio: np.concatenate([ratio.real, ratio.imag]))(
         np.log(amplifier(freq, dict(zip(STAGES, np.exp(logs)))) / h))
-    logs = _least_squares(residual, np.log([start[name] for name in STAGES]))
-    stages = dict(zip(STAGES, np.exp(logs)))
+    solution = least_squares(residual, np.log([start[name] for name in STAGES]), method="lm",
+                             xtol=1e-12, ftol=1e-12)
+    stages = dict(zip(STAGES, np.exp(solution.x)))
     error = float(np.max(np.abs(amplifier(freq, stages) / h - 1)) * 100)
     if not math.isfinite(error):
         raise ModelError("the amplifier's fit did not converge")

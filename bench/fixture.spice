@@ -6,6 +6,9 @@
 .param code1={floor(trim / 2) - 2 * floor(trim / 4)}
 .param code0={trim - 2 * floor(trim / 2)}
 
+* next-stage load on OUT, swept by the _loads rows
+.param cload=1p
+
 VDD  vdd 0 {vdd}
 IB   vdd ibias 10u
 RB   vdd ibias 10meg
@@ -15,5 +18,5 @@ VT0  t0 0 {vdd * code0}
 RT2  t2 trim2 1k
 RT1  t1 trim1 1k
 RT0  t0 trim0 1k
-CLO  out 0 1p
+CLO  out 0 {cload}
 CLR  ref 0 1p

@@ -1,20 +1,18 @@
 #!/bin/sh
 # AMITA headroom bench, run by signoff as a command at each corner
 
-# The schematic of the core is read here on purpose. The extracted core is the
-# same circuit at DC (capacitance only), but its devices are renamed one a finger,
-# so their operating points can't be probed by name.
+# The extracted blocks have one device a finger under new names, so each device
+# that the deck names is expanded into its fingers first.
 set -eu
 deck="$SIGNOFF_DIR/headroom.sp"
 {
-    echo "* AMITA headroom, on the schematic"
+    echo "* AMITA headroom"
     cat "$SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    for cell in amita amita_amp amita_fb amita_replica; do
-        echo ".include $PWD/spice/$cell.spice"
-    done
+    echo ".include $PWD/spice/amita.spice"
     # the deck's own include of the blocks gives way to the lines above
-    sed -e '1d' -e '\|bench/blocks.spice|d' -e "s|\$ROOT|$PWD|g" bench/headroom.spice
+    sed -e '1d' -e '\|bench/blocks.spice|d' -e "s|\$ROOT|$PWD|g" bench/headroom.spice \
+        | python3 -m amita.extracted "$SIGNOFF_NETLIST" spice
 } > "$deck"
 
 cd "$SIGNOFF_DIR"

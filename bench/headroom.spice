@@ -13,7 +13,9 @@ XPD  in 0 photodiode
 * at Vds = Vgs and are in saturation by construction.
 * A leg counts only while it carries current, since a leg whose switch is open sits
 * at Vds near 0 with nothing to mirror. A name that no device has is an ngspice error.
+* On an extracted block, each name here stands for all of its fingers.
 set devices = ( amplifier xamp.xm3.nsg13_lv_nmos xamp.xm3l.nsg13_lv_pmos xamp.xmf.nsg13_lv_nmos xamp.xm2.nsg13_lv_nmos xamp.xm2l.nsg13_lv_pmos xamp.xm1f.nsg13_lv_nmos xamp.xm1n.nsg13_lv_nmos xamp.xm1l.nsg13_lv_pmos bias xbias.xmn1.nsg13_lv_nmos xbias.xmn3.nsg13_lv_nmos xbias.xmn2.nsg13_lv_nmos xbias.xmt.nsg13_lv_nmos legs xbias.xi0a.nsg13_lv_pmos xbias.xi1a.nsg13_lv_pmos xbias.xi1b.nsg13_lv_pmos xbias.xi2a.nsg13_lv_pmos xbias.xi2b.nsg13_lv_pmos xbias.xi2c.nsg13_lv_pmos xbias.xi2d.nsg13_lv_pmos )
+set m1n = ( xamp.xm1n.nsg13_lv_nmos )
 
 * $dev[...] would index the list, so the brackets come from variables.
 * A continue would leave the outer loop too, so the loops use else.
@@ -41,10 +43,14 @@ let margin = 0
 foreach photocurrent 0 10u
   alter @i.xpd.iph[dc] = $photocurrent
   op
+  let current = 0
+  foreach finger $m1n
+    let current = current + @n.xdut.$finger$ids * 1e6
+  end
   if instant = 0
-    let m1n_rest_ua = @n.xdut.xamp.xm1n.nsg13_lv_nmos[ids] * 1e6
+    let m1n_rest_ua = current
   else
-    let m1n_top_ua = @n.xdut.xamp.xm1n.nsg13_lv_nmos[ids] * 1e6
+    let m1n_top_ua = current
   end
 
   let index = 0

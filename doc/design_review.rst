@@ -5,6 +5,7 @@ The plan was reviewed before design work by hand calculation of concrete failing
 Each row gives the case, how bad it is, what changed, and the bench or run that now covers it.
 Rows 1 to 7 come from the first round. Row 8 comes from a second reading of the plan against the specification.
 Rows 9 to 13 come from a review of the rules for the corners, and rows 14 to 18 from measurements of the first cut away from typical.
+Rows 19 to 23 come from the review of the plan's later steps, the ambient-light servo with power-down and the dipole calibration mode. Neither is built yet, so those rows name the rows and tests that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +106,28 @@ Rows 9 to 13 come from a review of the rules for the corners, and rows 14 to 18 
      - misses settling
      - The step bench judges the worse of the two edges.
      - settling and settling_mismatch rows
+   * - 19
+     - Calibration by one-bit votes of the rising edges less the falling edges. With 1 mV of comparator offset and 0.255 mV rms of noise on each difference, a tail of 7.8 uV moves the expected vote by about 1e-5 a pair, so every vote reads the same and the search ends at code 0 or 7.
+     - misses the calibration's purpose
+     - The difference y2 - y1 is accumulated linearly by a butterfly switch and an offset-compensated switched-capacitor integrator in the order y1, y2, y2, y1, and the comparator reads the sum once a bit.
+     - not built yet (calibration mode); the calibration row at every corner and over mismatch, on the model with the logic through d_cosim
+   * - 20
+     - At tt the codes that the search visits leave tails of 1 to 12 uV, so 32 pairs a bit give z of at most 0.3 and about 40% of calibrations end 24 to 42 times worse than code 4.
+     - misses the calibration row and its time
+     - The number of periods is sized for z of at least 3 at the code next to the best at the noisiest corner, OUT is low-passed near 10 MHz ahead of the sampler, the sampler's kT/C is counted and the calibration time is stated.
+     - not built yet (calibration mode); the calibration row and its printed time
+   * - 21
+     - A PMOS source can only pull OUT down while the dark offset has either sign, and a plainly degenerated source with a fixed weak-inversion tail spreads the servo's unity-gain frequency about twelvefold, so a 2 us pulse droops 4.4% or 100 Hz flicker is cut by only 4.5 dB.
+     - misses the offset, droop or flicker budget
+     - A standing sink of at least 1.4 uA at IN, a regulated source whose transconductance is 1/Rs at every current, a PTAT integrator tail, and a window of 0.5 to 1.6 kHz.
+     - not built yet (servo); alc_offset, alc_droop and alc_noise rows, the printed unity-gain frequency at 0 and 50 uA and the flicker rejection
+   * - 22
+     - An ambient step of 0 to 50 uA at a unity-gain frequency of 0.3 kHz takes 3.3 ms of exponential settling after 4.4 ms of integrator slew, and a sample with 1.5 mV of residual offset never comes within 1 mV of REF.
+     - misses the recovery row
+     - Slew boost while OUT minus REF exceeds about 50 mV, recovery budgeted as ln(V0 / 1 mV) time constants plus the slew, the lowest unity-gain frequency raised to 0.5 kHz, and the row judged against the settled level.
+     - not built yet (servo); alc_recovery row
+   * - 23
+     - The calibration logic has no reset, so at power-up with CLK stopped its flops come up at random. The calibration sink can be on, a random code can drive the trim leg, and CAL_DONE is X in Icarus.
+     - misses every row at start-up, and the reset test
+     - A power-on reset from the bias block, ORed with PD, clears the logic to the sink off, the code from the TRIM pins and CAL_DONE low.
+     - not built yet (calibration mode); the start-up row with the logic present, and the Icarus reset test

@@ -5,8 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, snap  # noqa: E402
-from klayout.db import DTrans as Trans  # noqa: E402
+from drawing import Drawing, Spine, gate_contacts, gate_slots, gate_to_drain, place_units, snap, tap_rail  # noqa: E402
 
 # devices: kind, drain, gate, source, total width and length in um, fingers
 DEVICES = {
@@ -57,14 +56,9 @@ SLOT_PITCH = 0.6
 
 
 drawing = Drawing('amita_amp')
-rect, pcell, place, via, boxes = drawing.rect, drawing.pcell, drawing.place, drawing.via, drawing.boxes
-column = {net: -2.0 - 0.8 * index for index, net in enumerate(NETS)}
-reach = {net: [] for net in NETS + list(LOCAL)}
-
-
-def to_spine(net, name, y, x_start, x_end, half):
-    rect(name, min(x_start, column[net] - 0.2), y - half, max(x_end, column[net] + 0.2), y + half)
-    reach[net].append(y)
+rect, place, via, boxes = drawing.rect, drawing.place, drawing.via, drawing.boxes
+spine = Spine(drawing, NETS)
+column, to_spine = spine.column, spine.join
 
 
 def interleave(names):
@@ -99,44 +93,20 @@ def draw_row(arrays, y):
     y_active = y + tap_height + (0.6 if kind == 'pmos' else 0.5)
 
     # units
-    # Every other unit is mirrored, so neighbours face drain to drain and source to source.
     placed = []
     x = 0.0
     for order in units:
-        for index, (name, dummy) in enumerate(order):
-            _, drain, gate, source, width, length, fingers = DEVICES[name]
-            params = dict(w=f'{snap(width / fingers):.3f}u', l=f'{length:.3f}u', ng='1')
-            mirror = index % 2 == 1
-            outline = boxes((pcell(kind, **params), Trans()), 'Activ')[0]
-            shift = outline.left + outline.right if mirror else 0.0
-            unit = place(kind, x + shift, y_active, 2 if mirror else 0, mirror, **params)
-            active = boxes(unit, 'Activ')[0]
-            metal = boxes(unit, 'Metal1')
-            poly = boxes(unit, 'GatPoly')[0]
-            nets = ('VSS' if kind == 'nmos' else 'VDD',) * 3 if dummy else (drain, gate, source)
-            placed.append(dict(name=name, active=active, source=metal[-1 if mirror else 0],
-                               drain=metal[0 if mirror else -1], poly=poly, nets=nets, dummy=dummy))
-            x = active.right + UNIT_GAP
+        array, x = place_units(drawing, DEVICES, order, x, y_active, UNIT_GAP)
+        placed += array
         x += ARRAY_GAP - UNIT_GAP
     for net, device in LOCAL.items():
         for unit in placed:
             if unit['name'] == device and not unit['dummy']:
                 column[net] = snap(unit['active'].center().x)
-    left = placed[0]['active'].left
-    right = placed[-1]['active'].right
-    top_active = max(unit['active'].top for unit in placed)
-    y_strap = top_active + 0.25
+    y_strap = max(unit['active'].top for unit in placed) + 0.25
 
     # supply tap and rail
-    rail_net = 'VSS' if kind == 'nmos' else 'VDD'
-    tap = place('ptap1' if kind == 'nmos' else 'ntap1', left - 0.3, y,
-                w=f'{right - left + 0.6:.3f}u', l=f'{tap_height:.3f}u')
-    rail = boxes(tap, 'Metal1')[0]
-    to_spine(rail_net, 'Metal1', rail.center().y, rail.left, rail.left + 0.1, rail.height() / 2)
-    via('Metal1', 'Metal3', column[rail_net], rail.center().y)
-    rect('Metal2', column[rail_net] - 0.2, rail.center().y - 0.2, column[rail_net] + 0.2, rail.center().y + 0.2)
-    if kind == 'pmos':
-        rect('NWell', left - 0.6, y - 0.3, right + 0.6, top_active + 0.35)
+    rail = tap_rail(drawing, spine, kind, placed, y, tap_height)
 
     # sources down to the rail
     for unit in placed:
@@ -145,46 +115,13 @@ def draw_row(arrays, y):
             rect('Metal1', box.left, rail.top - 0.1, box.right, box.bottom + 0.1)
 
     # gate straps
-    for unit in placed:
-        poly = unit['poly']
-        rect('GatPoly', poly.left, poly.top - 0.05, poly.right, y_strap + 0.2)
-    groups = []
-    previous = None
-    for unit in placed:
-        if not unit['dummy']:
-            if previous and not previous['dummy'] and previous['nets'][1] == unit['nets'][1]:
-                groups[-1].append(unit)
-            else:
-                groups.append([unit])
-        previous = unit
-    gate_nets = list(dict.fromkeys(group[0]['nets'][1] for group in groups))
-    slot = {net: y_strap + 0.85 + SLOT_PITCH * index for index, net in enumerate(gate_nets)}
-    slot_start, slot_end = {}, {}
-    for group in groups:
-        centres = [unit['poly'].center().x for unit in group]
-        rect('Metal1', centres[0] - 0.15, y_strap + 0.07, centres[-1] + 0.15, y_strap + 0.33)
-        for centre in centres:
-            rect('GatPoly', centre - 0.15, y_strap, centre + 0.15, y_strap + 0.4)
-            rect('Cont', centre - 0.08, y_strap + 0.12, centre + 0.08, y_strap + 0.28)
-        net = group[0]['nets'][1]
-        rect('Metal1', centres[0] - 0.1, y_strap + 0.2, centres[0] + 0.1, slot[net] + 0.1)
-        via('Metal1', 'Metal2', centres[0], slot[net], 1)
-        slot_start[net] = min(slot_start.get(net, centres[0]), centres[0] - 0.15)
-        slot_end[net] = max(slot_end.get(net, centres[0]), centres[0] + 0.15)
-    for net in gate_nets:
-        to_spine(net, 'Metal2', slot[net], slot_start[net], slot_end[net], 0.15)
-        via('Metal2', 'Metal3', column[net], slot[net])
+    gate_contacts(drawing, placed, y_strap)
+    slot = gate_slots(drawing, spine, placed, y_strap, SLOT_PITCH)
 
     # dummy gates to their own drain
     for unit in placed:
         if unit['dummy']:
-            centre = unit['poly'].center().x
-            drain = unit['drain']
-            rect('GatPoly', centre - 0.15, y_strap, centre + 0.15, y_strap + 0.4)
-            rect('Cont', centre - 0.08, y_strap + 0.12, centre + 0.08, y_strap + 0.28)
-            x0, x1 = min(centre - 0.13, drain.left), max(centre + 0.13, drain.right)
-            rect('Metal1', x0, y_strap + 0.07, x1, y_strap + 0.33)
-            rect('Metal1', drain.left, drain.top - 0.1, drain.right, y_strap + 0.33)
+            gate_to_drain(drawing, unit, y_strap)
 
     # drain tracks, spread over the lowest unit
     drains = [unit for unit in placed if not unit['dummy']]
@@ -204,7 +141,7 @@ def draw_row(arrays, y):
         to_spine(net, 'Metal2', track[net], track_start[net], track_end[net], 0.15)
         via('Metal2', 'Metal3', column[net], track[net])
 
-    return max(slot.values()) + 0.15 + ROW_GAP, right + 0.6
+    return max(slot.values()) + 0.15 + ROW_GAP, placed[-1]['active'].right + 0.6
 
 
 # rows
@@ -246,13 +183,7 @@ to_spine('VSS', 'Metal4', y_bottom, x_end, x_end + 0.4, 0.35)
 via('Metal3', 'Metal4', column['VSS'], y_bottom)
 
 # spine and port labels
-for net in reach:
-    low, high = min(reach[net]), max(reach[net])
-    x = column[net]
-    rect('Metal3', x - 0.2, low - 0.3, x + 0.2, high + 0.3)
-    if net in PORTS:
-        middle = snap((low + high) / 2)
-        drawing.label(net, 'Metal3', x, middle)
+spine.draw(PORTS)
 
 # picture for the documents with -rd png=PATH
 drawing.write(globals().get('png'))

@@ -65,6 +65,118 @@ class Drawing:
             picture(path, png)
 
 
+# port columns on Metal3 at a block's left edge, one a net, nearest the rows first
+class Spine:
+    def __init__(self, drawing, nets, first=-2.0, pitch=0.8):
+        self.drawing = drawing
+        self.column = {net: first - pitch * index for index, net in enumerate(nets)}
+        self.reach = {net: [] for net in nets}
+
+    # a horizontal wire from the rows to the net's column
+    def join(self, net, name, y, x_start, x_end, half):
+        x = self.column[net]
+        self.drawing.rect(name, min(x_start, x - 0.2), y - half, max(x_end, x + 0.2), y + half)
+        self.reach.setdefault(net, []).append(y)
+
+    # the columns, a port's at least LEAST long so that the level above can land a via on it
+    def draw(self, ports, least=0.0):
+        for net, ys in self.reach.items():
+            low, high = min(ys), max(ys)
+            middle = snap((low + high) / 2)
+            if net in ports:
+                low, high = min(low, middle - least / 2), max(high, middle + least / 2)
+            x = self.column[net]
+            self.drawing.rect('Metal3', x - 0.2, low - 0.3, x + 0.2, high + 0.3)
+            if net in ports:
+                self.drawing.label(net, 'Metal3', x, middle)
+
+
+# One array of single-finger units from ORDER, a list of (device, dummy), starting at x.
+# Every other unit is mirrored, so neighbours face drain to drain and source to source.
+def place_units(drawing, devices, order, x, y_active, gap):
+    placed = []
+    for index, (name, dummy) in enumerate(order):
+        kind, drain, gate, source, width, length, fingers = devices[name]
+        params = dict(w=f'{snap(width / fingers):.3f}u', l=f'{length:.3f}u', ng='1')
+        mirror = index % 2 == 1
+        outline = drawing.boxes((drawing.pcell(kind, **params), db.DTrans()), 'Activ')[0]
+        shift = outline.left + outline.right if mirror else 0.0
+        unit = drawing.place(kind, x + shift, y_active, 2 if mirror else 0, mirror, **params)
+        active = drawing.boxes(unit, 'Activ')[0]
+        metal = drawing.boxes(unit, 'Metal1')
+        poly = drawing.boxes(unit, 'GatPoly')[0]
+        nets = ('VSS' if kind == 'nmos' else 'VDD',) * 3 if dummy else (drain, gate, source)
+        placed.append(dict(name=name, active=active, source=metal[-1 if mirror else 0],
+                           drain=metal[0 if mirror else -1], poly=poly, nets=nets, dummy=dummy))
+        x = active.right + gap
+    return placed, x
+
+
+# supply tap under a row, its rail joined to the spine, and the n-well of a PMOS row
+def tap_rail(drawing, spine, kind, placed, y, tap_height):
+    left = placed[0]['active'].left
+    right = placed[-1]['active'].right
+    top_active = max(unit['active'].top for unit in placed)
+    rail_net = 'VSS' if kind == 'nmos' else 'VDD'
+    tap = drawing.place('ptap1' if kind == 'nmos' else 'ntap1', left - 0.3, y,
+                        w=f'{right - left + 0.6:.3f}u', l=f'{tap_height:.3f}u')
+    rail = drawing.boxes(tap, 'Metal1')[0]
+    x = spine.column[rail_net]
+    spine.join(rail_net, 'Metal1', rail.center().y, rail.left, rail.left + 0.1, rail.height() / 2)
+    drawing.via('Metal1', 'Metal3', x, rail.center().y)
+    drawing.rect('Metal2', x - 0.2, rail.center().y - 0.2, x + 0.2, rail.center().y + 0.2)
+    if kind == 'pmos':
+        drawing.rect('NWell', left - 0.6, y - 0.3, right + 0.6, top_active + 0.35)
+    return rail
+
+
+# a unit's gate contact to its own drain, for diodes and dummies
+def gate_to_drain(drawing, unit, y_strap):
+    centre = unit['poly'].center().x
+    box = unit['drain']
+    drawing.rect('Metal1', min(centre - 0.13, box.left), y_strap + 0.07, max(centre + 0.13, box.right), y_strap + 0.33)
+    drawing.rect('Metal1', box.left, box.top - 0.1, box.right, y_strap + 0.33)
+
+
+# each unit's poly up to a contacted gate pad above the row
+def gate_contacts(drawing, placed, y_strap):
+    for unit in placed:
+        poly = unit['poly']
+        centre = poly.center().x
+        drawing.rect('GatPoly', poly.left, poly.top - 0.05, poly.right, y_strap + 0.2)
+        drawing.rect('GatPoly', centre - 0.15, y_strap, centre + 0.15, y_strap + 0.4)
+        drawing.rect('Cont', centre - 0.08, y_strap + 0.12, centre + 0.08, y_strap + 0.28)
+
+
+# Gate straps: neighbouring units on one gate net share a Metal1 strap, which rises to
+# that net's Metal2 slot above the row and runs to the spine. Returns the slots' heights.
+def gate_slots(drawing, spine, placed, y_strap, pitch):
+    groups = []
+    previous = None
+    for unit in placed:
+        if not unit['dummy']:
+            if previous and not previous['dummy'] and previous['nets'][1] == unit['nets'][1]:
+                groups[-1].append(unit)
+            else:
+                groups.append([unit])
+        previous = unit
+    gate_nets = list(dict.fromkeys(group[0]['nets'][1] for group in groups))
+    slot = {net: y_strap + 0.85 + pitch * index for index, net in enumerate(gate_nets)}
+    start, end = {}, {}
+    for group in groups:
+        centres = [unit['poly'].center().x for unit in group]
+        drawing.rect('Metal1', centres[0] - 0.15, y_strap + 0.07, centres[-1] + 0.15, y_strap + 0.33)
+        net = group[0]['nets'][1]
+        drawing.rect('Metal1', centres[0] - 0.1, y_strap + 0.2, centres[0] + 0.1, slot[net] + 0.1)
+        drawing.via('Metal1', 'Metal2', centres[0], slot[net], 1)
+        start[net] = min(start.get(net, centres[0]), centres[0] - 0.15)
+        end[net] = max(end.get(net, centres[0]), centres[0] + 0.15)
+    for net in gate_nets:
+        spine.join(net, 'Metal2', slot[net], start[net], end[net], 0.15)
+        drawing.via('Metal2', 'Metal3', spine.column[net], slot[net])
+    return slot
+
+
 # picture for the documents
 def picture(gds, png, size=900):
     import klayout.lay as lay

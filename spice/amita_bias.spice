@@ -51,13 +51,4 @@ XP1 T1N TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XN2 T2N TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XP2 T2N TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* estimated wire loads
-XW1 G1  VSS cparasitic c=10f
-XW2 G3  VSS cparasitic c=10f
-XW3 VB1 VSS cparasitic c=20f
-XW4 VB3 VSS cparasitic c=20f
-XW5 ITRIM VSS cparasitic c=5f
-XW6 G2  VSS cparasitic c=5f
-XW7 VB2 VSS cparasitic c=5f
-
 .ends amita_bias

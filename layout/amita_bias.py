@@ -1,0 +1,212 @@
+# AMITA bias block on IHP SG13G2, drawn from the kit's PCells (klayout -zz -r layout/amita_bias.py)
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, Spine, gate_contacts, gate_slots, gate_to_drain, place_units, tap_rail  # noqa: E402
+
+# devices: kind, drain, gate, source, total width and length in um, fingers
+# The trim legs I0, I1 and I2 are the schematic's parallel units XI0A to XI2D.
+DEVICES = {
+    'MN0': ('nmos', 'IBIAS', 'IBIAS', 'VSS', 10.0, 2.0, 5),
+    'MN1': ('nmos', 'G1', 'IBIAS', 'VSS', 14.0, 2.0, 7),
+    'MN3': ('nmos', 'G3', 'IBIAS', 'VSS', 14.0, 2.0, 7),
+    'MN2': ('nmos', 'G2', 'IBIAS', 'VSS', 4.0, 2.0, 2),
+    'MT':  ('nmos', 'G1', 'REF', 'VSS', 5.0, 0.4, 2),
+    'MP1': ('pmos', 'G1', 'G1', 'VDD', 12.0, 1.6, 3),
+    'MP3': ('pmos', 'G3', 'G3', 'VDD', 9.0, 4.0, 6),
+    'MP2': ('pmos', 'G2', 'G2', 'VDD', 1.0, 0.2, 1),
+    'I0':  ('pmos', 'ITRIM', 'VB2', 'S0', 1.0, 0.2, 1),
+    'I1':  ('pmos', 'ITRIM', 'VB2', 'S1', 2.0, 0.2, 2),
+    'I2':  ('pmos', 'ITRIM', 'VB2', 'S2', 4.0, 0.2, 4),
+    'S0':  ('pmos', 'S0', 'T0N', 'VDD', 2.0, 0.13, 1),
+    'S1':  ('pmos', 'S1', 'T1N', 'VDD', 2.0, 0.13, 1),
+    'S2':  ('pmos', 'S2', 'T2N', 'VDD', 2.0, 0.13, 1),
+    'N0':  ('nmos', 'T0N', 'TRIM0', 'VSS', 0.5, 0.13, 1),
+    'N1':  ('nmos', 'T1N', 'TRIM1', 'VSS', 0.5, 0.13, 1),
+    'N2':  ('nmos', 'T2N', 'TRIM2', 'VSS', 0.5, 0.13, 1),
+    'P0':  ('pmos', 'T0N', 'TRIM0', 'VDD', 1.0, 0.13, 1),
+    'P1':  ('pmos', 'T1N', 'TRIM1', 'VDD', 1.0, 0.13, 1),
+    'P2':  ('pmos', 'T2N', 'TRIM2', 'VDD', 1.0, 0.13, 1),
+}
+
+# gate-line filters: rppd from the gate line to the filtered line, w, l of one stripe and bends in um
+RESISTORS = {
+    'R1': ('G1', 'VB1', 0.5, 200.0, 2),
+    'R3': ('G3', 'VB3', 0.5, 200.0, 2),
+    'R2': ('G2', 'VB2', 0.5, 200.0, 2),
+}
+
+# cap_cmim top plate and side in um, bottom plate on VDD
+CAPS = {
+    'C1': ('VB1', 48.0),
+    'C3': ('VB3', 56.0),
+    'C2': ('VB2', 56.0),
+}
+
+# rows from the bottom, arrays from the spine outwards, and each array's style
+# A matched array is common-centroid with end dummies, a plain one keeps the table order.
+# MP2 sits in the middle of the trim legs, since it sets their unit current.
+ROWS = [
+    [(('N0', 'N1', 'N2'), 'plain'), (('MT',), 'matched'), (('MN0', 'MN1', 'MN3', 'MN2'), 'matched')],
+    [(('MP3',), 'plain'), (('MP1',), 'plain')],
+    [(('P0', 'P1', 'P2'), 'plain'), (('S0', 'S1', 'S2'), 'plain'), (('I2', 'I1', 'I0', 'MP2'), 'matched')],
+]
+
+# spine columns on Metal3, nearest the rows first
+NETS = ['VSS', 'VDD', 'IBIAS', 'REF', 'G1', 'G3', 'G2', 'VB2', 'T0N', 'T1N', 'T2N',
+        'TRIM0', 'TRIM1', 'TRIM2', 'VB3', 'VB1', 'ITRIM']
+PORTS = ['IBIAS', 'REF', 'TRIM0', 'TRIM1', 'TRIM2', 'VB1', 'VB3', 'ITRIM', 'VDD', 'VSS']
+
+# source and drain tracks from the bottom of each row's band; nets off the spine stay on their track
+TRACKS = ['G1', 'G3', 'G2', 'ITRIM', 'S2', 'S1', 'S0', 'T0N', 'T1N', 'T2N']
+
+UNIT_GAP = 0.3
+ARRAY_GAP = 1.0
+ROW_GAP = 1.0
+TRACK_PITCH = 0.55
+SLOT_PITCH = 0.6
+RESISTOR_GAP = 1.2
+
+
+drawing = Drawing('amita_bias')
+rect, pcell, place, via, boxes = drawing.rect, drawing.pcell, drawing.place, drawing.via, drawing.boxes
+spine = Spine(drawing, NETS)
+column, to_spine = spine.column, spine.join
+
+
+def centroid(names):
+    # Pairs of units go symmetric about the centre from the ends inwards, each pair to the device
+    # furthest behind its share. The odd units are left for the middle, the first in the table on
+    # the centre slot. Any other odd unit moves its device's centroid by its offset over the
+    # device's count (1/7 of a pitch for MN1 and MN3).
+    counts = {name: DEVICES[name][6] for name in names}
+    pairs = {name: count // 2 for name, count in counts.items()}
+    remaining = dict(pairs)
+    half = []
+    for _ in range(sum(pairs.values())):
+        name = max(names, key=lambda name: remaining[name] / pairs[name] if pairs[name] else -1)
+        remaining[name] -= 1
+        half.append(name)
+    odd = [name for name in names if counts[name] % 2]
+    middle = [None] * len(odd)
+    spots = sorted(range(len(odd)), key=lambda spot: (abs(spot - (len(odd) - 1) / 2), spot))
+    for name, spot in zip(odd, spots):
+        middle[spot] = name
+    return half + middle + half[::-1]
+
+
+def units_of(names, style):
+    if style == 'plain':
+        return [(name, False) for name in names for _ in range(DEVICES[name][6])]
+    order = [(name, False) for name in centroid(names)]
+    return [(order[0][0], True)] + order + [(order[-1][0], True)]
+
+
+# one row of single-finger units over a band of source and drain tracks
+def draw_row(arrays, y):
+    kind = DEVICES[arrays[0][0][0]][0]
+    rail_net = 'VSS' if kind == 'nmos' else 'VDD'
+    tap_height = 1.0 if kind == 'pmos' else 0.78
+
+    terminals = set()
+    for names, _ in arrays:
+        for name in names:
+            _, drain, gate, source = DEVICES[name][:4]
+            terminals.update(net for net in (drain, source) if net != rail_net and net != gate)
+    track_nets = [net for net in TRACKS if net in terminals]
+    assert len(track_nets) == len(terminals), f'no track for {terminals - set(track_nets)}'
+    track = {net: y + tap_height + 0.5 + TRACK_PITCH * index for index, net in enumerate(track_nets)}
+    y_active = y + tap_height + 0.5 + TRACK_PITCH * len(track_nets) + 0.2
+
+    # units
+    placed = []
+    x = 0.0
+    for names, style in arrays:
+        array, x = place_units(drawing, DEVICES, units_of(names, style), x, y_active, UNIT_GAP)
+        placed += array
+        x += ARRAY_GAP - UNIT_GAP
+    y_strap = max(unit['active'].top for unit in placed) + 0.25
+
+    # supply tap and rail
+    rail = tap_rail(drawing, spine, kind, placed, y, tap_height)
+
+    # sources and drains down to the rail or to their track
+    track_start, track_end = {}, {}
+    for unit in placed:
+        drain, gate, source = unit['nets']
+        for net, box in ((source, unit['source']), (drain, unit['drain'])):
+            if net == rail_net:
+                rect('Metal1', box.left, rail.top - 0.1, box.right, box.bottom + 0.1)
+            elif net != gate:
+                x = box.center().x
+                rect('Metal1', box.left, track[net] - 0.15, box.right, box.bottom + 0.1)
+                via('Metal1', 'Metal2', x, track[net], 1)
+                track_start[net] = min(track_start.get(net, x), x - 0.15)
+                track_end[net] = max(track_end.get(net, x), x + 0.15)
+    for net in track_nets:
+        if net in column:
+            to_spine(net, 'Metal2', track[net], track_start[net], track_end[net], 0.15)
+            via('Metal2', 'Metal3', column[net], track[net])
+        else:
+            rect('Metal2', track_start[net], track[net] - 0.15, track_end[net], track[net] + 0.15)
+
+    # gate straps
+    gate_contacts(drawing, placed, y_strap)
+    slot = gate_slots(drawing, spine, placed, y_strap, SLOT_PITCH)
+
+    # diode and dummy drains up to their own gate
+    for unit in placed:
+        drain, gate, _ = unit['nets']
+        if drain == gate:
+            gate_to_drain(drawing, unit, y_strap)
+
+    return max(slot.values()) + 0.15 + ROW_GAP
+
+
+# rows
+y = 0.0
+for arrays in ROWS:
+    y = draw_row(arrays, y)
+
+# gate-line resistors, lying along x with the gate line at the near end
+# The far end returns to the spine on Metal2 over its own body.
+for net, line, resistor_width, length, bends in RESISTORS.values():
+    params = dict(w=f'{resistor_width:.3f}u', l=f'{length:.3f}u', b=str(bends))
+    outline = pcell('rppd', **params).dbbox()
+    body = place('rppd', -outline.bottom, y + outline.right, 3, **params)
+    ends = boxes(body, 'Metal1')
+    for end, end_net in zip(ends, (net, line)):
+        centre = end.center()
+        via('Metal1', 'Metal2', centre.x, centre.y, 1)
+        to_spine(end_net, 'Metal2', centre.y, centre.x - 0.15, centre.x + 0.15, 0.15)
+        via('Metal2', 'Metal3', column[end_net], centre.y)
+    y += outline.width() + RESISTOR_GAP
+
+# gate-line caps in a row above, tapped on Metal4 below them
+# Top taps step down in table order, so each passes below the top-plate vias of the caps before it.
+y_cap = y + 2.2 + 1.4 * len(CAPS)
+y_bottom = y_cap - 1.8
+x_cap = 0.6
+for index, (net, side) in enumerate(CAPS.values()):
+    y_top = y_bottom - 1.4 * (index + 1)
+    place('cmim', x_cap, y_cap, w=f'{side:.3f}u', l=f'{side:.3f}u')
+    x_top = x_cap + 2.0
+    x_bottom = x_cap + side - 2.0
+    rect('TopMetal1', x_top - 0.9, y_top, x_top + 0.9, y_cap + 1.0)
+    rect('Metal5', x_bottom - 0.4, y_bottom, x_bottom + 0.4, y_cap - 0.3)
+    via('Metal4', 'TopMetal1', x_top, y_top)
+    to_spine(net, 'Metal4', y_top, x_top, x_top + 0.2, 0.25)
+    via('Metal3', 'Metal4', column[net], y_top)
+    place('via_stack', x_bottom, y_bottom, b_layer='Metal4', t_layer='Metal5', vn_columns=2, vn_rows=2)
+    x_cap += side + 3.0
+to_spine('VDD', 'Metal4', y_bottom, x_bottom, x_bottom + 0.4, 0.35)
+via('Metal3', 'Metal4', column['VDD'], y_bottom)
+
+# spine and port labels
+# A port's column is at least 2 um long, so that the top level can land a via on it.
+spine.draw(PORTS, least=1.4)
+
+# picture for the documents with -rd png=PATH
+drawing.write(globals().get('png'))

@@ -139,3 +139,35 @@ Run with `--schematic` at tt, the model bench's fit of the consolidated form lan
 ## The drawn sizes against the sizing tool
 
 `make sizing` at tt on the schematic puts P22 5.2% and P11 6.6% above their zeros at the drawn sizes, just outside its 5% criterion. It closes both with M2L 0.7% and M1L 3.9% wider. The drawn sizes were kept, for the reasons given in the design description.
+
+## Margin over the locked rows
+
+The project's own margin rows ask for about 10% in hand on every locked row at every corner, and for the bandwidth and peaking rows with the photodiode and the next stage each at 0.8 and 1.2 pF. Five of them miss on the drawn front end, and four attempts did not close them. Each attempt was a scratch copy of the netlists run with `signoff sim` at the five corners (the ac bench with and without the load sweep, noise, loop, openloop, and supply at tt). Attempts on the core's sizes ran its schematic, which gives about 2 MHz more bandwidth at slow than its extraction.
+
+| attempt | change | bandwidth at slow, MHz | worst peaking, dB | noise at slow_lowrc, nA | gain at slow_lowrc, dB | worst phase margin, deg | supply at tt, mA | worst peaking with 1.2 pF on IN and OUT, dB |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| landed | Cf of 11.1 um side, extracted core | 61.5 | 0.87 | 23.5 | 61.4 | 53.6 | 0.940 | 1.55 |
+| 1a | Cf of 10.5 um side | 65.2 | 1.10 | 23.9 | 61.4 | 50.6 | 0.940 | 2.13 |
+| 1b | Cf of 10.0 um side | 68.3 | 1.45 | 24.2 | 61.4 | 48.0 | 0.940 | 2.72 |
+| 2 | 1b with M1F at 32 units and M1L at 48 fingers (14% more output-stage current), schematic core | 68.9 | 0.98 | 23.8 | 61.9 | 53.7 | 1.063 | 1.86 |
+| 3a | 1b with the input unit at 0.35 um, schematic core | 70.0 | 1.18 | 23.1 | 60.6 | 50.2 | 0.941 | 2.40 |
+| 3b | 1a with the input unit at 0.35 um, schematic core | 66.6 | 0.89 | 22.8 | 60.6 | 52.8 | 0.941 | 1.83 |
+| 3c | 2 and 3a together, schematic core | 67.5 | 0.75 | 22.4 | 60.8 | 56.8 | 1.064 | 1.51 |
+| 4 | 3b with MFD and M2L at 0.6 um and C2 at 23.7 um side, schematic core | 68.7 | 1.05 | 23.6 | 60.7 | 49.6 | 0.937 | 2.11 |
+
+The bandwidth at slow is capped by the Rf Cf pole with worst-case passives, so only a smaller Cf raises it, and the same Cf then under-damps the corners with best-case passives (slow_lowrc and fast). Output-stage current damps them again (attempt 2), but 14% of it costs 120 uA at tt, where the supply row already sits at 0.94 mA. The shorter input unit (attempt 3) takes gate capacitance off IN, which buys noise and phase margin, but it lowers the open-loop gain by 0.8 dB, since the unit's own output conductance sets both stage 3's gain and OUT's resistance, and it pushes the openloop phase at slow to -73.1 degrees, outside the order_reduction window. Longer devices at N2 (attempt 4) gave only 0.15 dB, because N2's resistance is set by M2 and the trim legs more than by M2L. Only attempt 3c met the bandwidth, peaking and noise margins together, and it misses the supply margin by 12% and the gain margin by 2.2 dB.
+
+The loads rows fail on the same trade. With 1.2 pF on both IN and OUT the crossover falls (90 to 80 MHz at tt) to where the output doublet's lag is largest at fast (-99 degrees at 60 to 100 MHz) and where the GBW is lowest at slow_lowrc (about 380 MHz), and with 0.8 pF on OUT and 1.2 pF on IN the bandwidth at slow falls to 58.6 MHz. The open-loop gain margin needs 1.6 dB more at slow_lowrc, where the gain rests on the short input unit's own output conductance in stage 3 and at OUT. The design therefore keeps its sizes, and Cf is set from the extraction of the drawn front end (see the design description). The five rows stand in signoff/pending with the figures of the drawn front end.
+
+## The headroom bench read the schematics in place of signoff's netlist
+
+Once all four blocks were drawn, the headroom bench, which read the schematics of the core and kept signoff's netlist for the bias block alone, had no schematic left to take from signoff. Including the schematics in place of the netlist was refused by signoff ("the command of bench headroom never read $SIGNOFF_NETLIST, so its figures are not this circuit's"), which is right, since the figures would then not be those of the circuit under test.
+The bench now reads signoff's netlist of all four blocks, and amita.extracted expands each device that the deck names into its fingers in the extracted netlist, matched by model, gate, drain and source nets and length, with the finger count checked against the schematic. PSP reports Vds and Vdsat after its own drain and source swap, so a finger extracted the other way round gives the same margin (checked on one swapped and one plain finger of M2 at tt: 0.428 V and 0.226 V for both).
+
+## The replica's capacitor broke the MIM area rule
+
+One cap_cmim of 81 um by 81 um exceeds the kit's largest MIM (rule MIM.g, 5625 um2). The replica's 10 pF is now two plates of 81 um by 40.5 um, written as two instances in the schematic, since LVS merges parallel capacitors by adding area and perimeter and two plates never match one square.
+
+## The model fault patched a schematic that no bench reads
+
+The fault that draws Rf too short patched the schematic of the feedback network. Once the network is drawn, every bench simulates its extraction, so the patch would have changed nothing. At a tenth of its length Rf is also shorter than Cf, which the layout script refuses. The fault now draws Rf ten times as wide (about 1 kOhm) in layout/amita_fb.py and redraws the layout, and the model bench still parts from the transistors by 21.8% at slow_lowrc and 11.9% at slow (scratch copy, `signoff sim` of the model bench).
