@@ -65,7 +65,7 @@ def main(argv=None):
 
     with open(os.path.join(folder, "doublets.md"), "w") as handle:
         handle.write("# Open-loop doublets\n\n")
-        handle.write(f"Written by `make doublets`: the openloop bench with mismatch samples off, on the extracted core where signoff/amita.toml gives it a layout, "
+        handle.write(f"Written by `make doublets`: the openloop bench with mismatch samples off, on the extracted blocks where signoff/amita.toml gives them a layout, "
                      f"fitted with {POLES} poles and {ZEROS} zeros from {FMIN:g} Hz to {FMAX / 1e6:g} MHz. "
                      "The residue is the doublet's share of the open-loop step's final value. "
                      "Poles fitted above the band are left out.\n\n")

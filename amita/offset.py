@@ -94,7 +94,7 @@ def report(folder, figures):
         "# Output offset at dark",
         "",
         f"Written by `make offset` from the runs in {folder}: the dark bench at {CORNER} with "
-        f"{figures['count']} mismatch samples at signoff's fixed seeds, on the extracted core where signoff/amita.toml gives it a layout. "
+        f"{figures['count']} mismatch samples at signoff's fixed seeds, on the extracted blocks where signoff/amita.toml gives them a layout. "
         "The offset is OUT less REF with no photocurrent, averaged at the end of the bench's transient, "
         "and sigma is the sample standard deviation.",
         "",

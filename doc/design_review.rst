@@ -79,7 +79,7 @@ Rows 19 to 23 come from the review of the plan's later steps, the ambient-light 
    * - 13
      - 2 uA long-channel trim units move P22 against its zero by about 1% a code.
      - misses the trim's purpose
-     - The legs are short 4 uA sources whose output conductance loads N2. The step's 30 ns tail at tt moves from +0.021% at code 0 to -0.018% at code 7, through zero near the held code 4.
+     - The legs are short 4 uA sources whose output conductance loads N2. The step's 30 ns tail at tt moves from +0.022% at code 0 to -0.016% at code 7, through zero between codes 4 and 5 (`make trim` on the drawn blocks).
      - ``make trim``
    * - 14
      - The order reduction held at typical only. The openloop phase reached -113 degrees at slow_cold and -64 degrees at slow, because MF's and M1F's currents followed IN's gate voltage (MF 35 to 97 uA).

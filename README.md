@@ -20,42 +20,61 @@ The output is read against REF, a replica of the input stage.
 
 ## Results
 
-The figures below come from `signoff run` of both configurations in the clean-clone run of `.ci/run` on commit 0d55bc8, at trim code 4. Both configurations ended SIGNOFF PASS. The core (amita_amp) is drawn, and every row runs on its extracted netlist in the full loop, while the feedback network, the bias block and the replica stay schematics with estimated wire loads. The open-loop gain rows are on the same netlist, since the extraction adds capacitance only. Limits are the specification's.
+The figures below come from `signoff run` of every configuration in signoff/ on commit 3e6f54e, at trim code 4. All four blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop. That configuration ends SIGNOFF OPEN, with five of the project's own margin rows in signoff/pending, and the five configurations of the drawn blocks and the macro end SIGNOFF PASS. The open-loop gain rows are on the same netlist, since the extraction adds capacitance only. Limits are the specification's, except the rows marked as the project's own.
 
 | row | limit | tt | worst | worst at | status |
 | --- | --- | --- | --- | --- | --- |
 | transimpedance at 1 MHz | 77 to 83 dBOhm | 79.96 | 78.98 | fast | met |
-| bandwidth | at least 60 MHz | 87.4 | 61.5 | slow | met |
-| peaking | at most 1 dB | 0.36 | 0.87 | slow_lowrc | met |
+| bandwidth | at least 60 MHz | 87.3 | 61.5 | slow | met |
+| peaking | at most 1 dB | 0.37 | 0.87 | slow_lowrc | met |
 | input noise, 10 kHz to 60 MHz | at most 25 nA | 18.4 | 23.5 | slow_lowrc | met |
 | open-loop DC gain | at least 60 dB | 67.4 | 61.4 | slow_lowrc | met |
-| settling to 1%, worse edge | at most 30 ns | 13.4 | 20.6 | slow | met |
+| settling to 1%, worse edge | at most 30 ns | 13.5 | 20.6 | slow | met |
 | supply current | at most 1.0 mA at tt | 0.940 | | tt | met |
-| phase margin | at least 45 deg | 61.8 | 53.6 | fast | met |
-| start-up | at most 20 us | 7.1 | 9.0 | slow | met |
+| phase margin | at least 45 deg | 61.7 | 53.5 | fast | met |
+| start-up | at most 20 us | 7.2 | 9.0 | slow | met |
 | function, whole circuit from IBIAS | 77 to 83 dBOhm | 79.96 | 78.98 | fast | met |
-| settling over 20 mismatch samples | at most 30 ns | | 17.2 | tt sample 14 | met |
-| open-loop gain over 20 mismatch samples | at least 60 dB | | 65.9 | tt sample 19 | met |
+| settling over 20 mismatch samples | at most 30 ns | | 17.4 | tt sample 14 | met |
+| open-loop gain over 20 mismatch samples | at least 60 dB | | 66.0 | tt sample 19 | met |
 | open-loop gain at slow_cold (stretch) | at least 66 dB | | 68.6 | slow_cold | met |
-| headroom, dark and at the top of a 10 uA pulse (own row, schematic core) | at least 100 mV | 177.5 | 104.6 | slow | met |
-| order reduction, open-loop phase 3 to 300 MHz (own rows) | -105 to -75 deg | -89.6 to -85.3 | -99.1 and -76.5 | fast and slow | met |
-| bandwidth of the drawn core, analog configuration | at least 60 MHz | 87.4 | 61.5 | slow | met, DRC and LVS clean |
-| model bandwidth against transistors | at most 10% | 1.41 | 1.41 | tt | met |
-| settling to 0.1% on the model (stretch) | at most 100 ns | 21.6 | 31.8 | slow | met |
+| model bandwidth against transistors | at most 10% | 1.32 | 1.40 | slow | met |
+| settling to 0.1% on the model (stretch) | at most 100 ns | 21.4 | 31.5 | slow | met |
+| headroom, dark and at the top of a 10 uA pulse (own row) | at least 100 mV | 177.5 | 104.6 | slow | met |
+| order reduction, open-loop phase 3 to 300 MHz (own rows) | -105 to -75 deg | -89.6 to -85.4 | -99.1 and -76.5 | fast and slow | met |
+| bandwidth margin (own row) | at least 66 MHz | 87.3 | 61.5 | slow | not met, pending |
+| peaking margin (own row) | at most 0.9 dB | 0.37 | 0.87 | slow_lowrc | met |
+| noise margin (own row) | at most 22.5 nA | 18.4 | 23.5 | slow_lowrc | not met, pending |
+| settling margin (own row) | at most 27 ns | 13.5 | 20.6 | slow | met |
+| start-up margin (own row) | at most 18 us | 7.2 | 9.0 | slow | met |
+| open-loop gain margin (own row) | at least 63 dB | 67.4 | 61.4 | slow_lowrc | not met, pending |
+| phase margin, with margin (own row) | at least 50 deg | 61.7 | 53.5 | fast | met |
+| supply current margin (own row) | at most 0.95 mA at tt | 0.940 | | tt | met |
+| bandwidth, photodiode and load 0.8 to 1.2 pF (own row) | at least 60 MHz | 83.5 | 58.6 | slow, 1.2 pF IN, 0.8 pF OUT | not met, pending |
+| peaking, photodiode and load 0.8 to 1.2 pF (own row) | at most 1 dB | 0.97 | 1.55 | slow_lowrc, 1.2 pF both | not met, pending |
 
-The core's layout covers 8676 um2 (amita_amp.area_um2). The crossings, the trim sweep, the doublet fits and the sizing search are make targets outside CI, and doc/design.md records their results. One crossing misses the headroom row and stands in signoff/pending. doc/datasheet.md gives every row at every corner, the curves, the supply rejection and the offset at dark, and doc/port_note.md the move from the 0.5 um original.
+| drawn cell, own configuration | DRC, LVS | locked row, worst | area |
+| --- | --- | --- | --- |
+| amita_amp, the core | clean, match | bandwidth 61.7 MHz at slow | 8676 um2 |
+| amita_fb, Rf and Cf | clean, match | bandwidth 63.3 MHz at slow | 680 um2 |
+| amita_bias | clean, match | start-up 9.0 us at slow | 23555 um2 |
+| amita_replica | clean, match | noise 19.2 nA at slow | 8490 um2 |
+| amita, the macro extracted whole | clean, match | bandwidth 61.4 MHz at slow | 49442 um2 |
+
+The margin rows ask for about 10% in hand on every locked row. Five of them miss, because the bandwidth at slow (Rf Cf with worst-case passives) and the damping at slow_lowrc and fast (best-case passives) pull Cf opposite ways, and only output-stage current damps both, which the supply margin at tt does not leave. Their four recorded attempts are in doc/failures.md. The DC input range (a 10 uA step on DC photocurrent still settling to 1% in 30 ns) is 15 uA at slow and at least 30 uA at tt and fast (`make input-range`). The crossings, the trim sweep, the doublet fits, the input range and the sizing search are make targets outside CI, and doc/design.md and doc/datasheet.md record their results. One crossing misses the headroom row and stands in signoff/pending. doc/datasheet.md gives every row at every corner, the load sweep, the curves, the supply rejection and the offset at dark, and doc/port_note.md the move from the 0.5 um original.
+
+![AMITA macro layout](doc/amita_layout.png)
 
 The corners are those of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives), slow_cold (ss, 1.08 V, -40 C), fast (ff, 1.32 V, -40 C, best-case passives) and slow_lowrc (ss, 1.08 V, 125 C, best-case Rf and Cf).
 
 ## Running it
 
-The project needs the `signoff` command of this machine, ngspice 45 with the kit's OSDI models, OpenVAF, KLayout with its Python module, Python 3 with numpy and pytest (matplotlib too for `make curves`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the `signoff` command of this machine, ngspice 45 with the kit's OSDI models, OpenVAF, KLayout with its Python module, Python 3 with numpy, scipy and pytest (matplotlib too for `make curves`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ```
 make sim         # the whole circuit at typical, from the bench current (pulse bench, tt)
-make test        # unit tests, then the core's layout and the model, then signoff run, whole, on every configuration in signoff/
-make layout      # draws build/layout/amita_amp.gds from layout/amita_amp.py
-make layout-png  # writes doc/amita_amp_layout.png
+make test        # unit tests, then the layouts and the model, then signoff run, whole, on every configuration in signoff/
+make layout      # draws every block from layout/, then the macro, into build/layout/
+make layout-png  # writes doc/amita_amp_layout.png and doc/amita_layout.png
 make model       # compiles model/amita.va into build/model/amita.osdi
 make doublets    # pole-zero fit of the openloop bench at the five corners
 make trim        # step bench at trim codes 0 to 7, at tt and slow
@@ -63,9 +82,10 @@ make crossings   # each block's shortest benches at the crossings of bench/cross
 make sizing      # stage currents set in nested order from the openloop bench, tt, schematic
 make curves      # the datasheet's curves into doc/, and the supply rejection at every corner
 make offset      # output offset at dark over 30 mismatch samples at tt
+make input-range # step bench over 0 to 30 uA of DC photocurrent at every corner
 ```
 
-`.ci/run` installs what the run uses (make and patch from Debian, numpy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout or OpenVAF is missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit 0d55bc8 took 3 min 33 s on 8 cores.
+`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout or OpenVAF is missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit 0d55bc8 took 3 min 33 s on 8 cores.
 While designing, one bench at one corner is run with `signoff sim signoff/amita.toml BENCH --corner tt`.
 
 ## Ports
@@ -84,19 +104,19 @@ While designing, one bench at one corner is run with `signoff sim signoff/amita.
 | folder | contents |
 | --- | --- |
 | spice/ | one block a file: amita_amp, amita_fb, amita_bias, amita_replica, and the top amita |
-| layout/ | the klayout.db script that draws the amplifier core |
+| layout/ | one klayout.db script a block, the assembled macro (amita.py), and their shared drawing helpers |
 | bench/ | plain ngspice decks, one a bench, the photodiode bench model, the headroom command and the crossing corners |
-| amita/ | the sizing tool (pole-zero fitter, doublet table, nested current search), the model bench, and the offset and curve scripts |
+| amita/ | the sizing tool (pole-zero fitter, doublet table, nested current search), the model bench, the finger map of extracted blocks, and the offset, input range and curve scripts |
 | model/ | the Verilog-A model of the front end |
-| signoff/ | the two configurations, the copies of the locked limits, and the pending list |
-| tests/ | unit tests of the sizing tool, the model fits and the offset script, their generated cases, and the planted faults |
-| doc/ | the design description, the datasheet and its curves, the port note, the design review table, the design failures and the layout picture |
+| signoff/ | the models configuration, one analog configuration for each drawn block and for the macro, the copies of the locked limits, and the pending list |
+| tests/ | unit tests of the sizing tool, the model fits, the finger map and the offset and input range scripts, their cases, and the planted faults |
+| doc/ | the design description, the datasheet and its curves, the port note, the design review table, the design failures and the layout pictures |
 
-The benches share bench/fixture.spice. It feeds the circuit from {vdd}, drives IBIAS from 10 uA with 10 MOhm in parallel and the TRIM pins through 1 kOhm at the held code (the deck parameter `trim`, 4), and loads OUT and REF with 1 pF each. Every deck drives IN from the photodiode bench model with 1 ns edges.
-Each deck that instantiates the top cell includes bench/blocks.spice, the schematics of amita and its blocks, and signoff replaces the blocks that a configuration lists, so that the same deck runs the drawn core in both configurations.
+The benches share bench/fixture.spice. It feeds the circuit from {vdd}, drives IBIAS from 10 uA with 10 MOhm in parallel and the TRIM pins through 1 kOhm at the held code (the deck parameter `trim`, 4), and loads OUT with `cload` (1 pF) and REF with 1 pF. Every deck drives IN from the photodiode bench model with 1 ns edges, whose capacitance is `cpd` (1 pF). The _loads rows sweep both, and the step bench takes a DC photocurrent `idc` under its step for `make input-range`.
+Each deck that instantiates the top cell includes bench/blocks.spice, the schematics of amita and its blocks, and signoff replaces the blocks that a configuration lists, so that the same deck runs the drawn blocks in every configuration.
 The startup deck ramps the supply, the bench current and the TRIM2 drive itself.
 The openloop and loop benches wire the four blocks themselves so that they can open the loop. The openloop bench closes it at DC through a 1 MH inductor, and the loop bench inserts its injection sources between amita_fb and the amplifier's input.
-The headroom bench is a command (bench/headroom.sh) that runs bench/headroom.spice on the schematic of the core, because the extracted core has its devices renamed one a finger. It takes two operating points, dark and at the held top of a 10 uA pulse.
+The headroom bench is a command (bench/headroom.sh) that runs bench/headroom.spice on signoff's netlist of the four extracted blocks. The extraction has one device a finger under new names, so amita.extracted first expands every device that the deck names into its fingers. It takes two operating points, dark and at the held top of a 10 uA pulse.
 The model bench is a command (python3 -m amita.model) that fits model/amita.va to the blocks at each corner, runs it in the same loop and load as the transistors, and prints the bandwidth error and the model's 0.1% settling. The psrr and dark benches have no rows and are run by `make curves` and `make offset`.
 
 There is no logic block in AMITA. The TRIM pins are static and drive three inverters in the bias block, so the project has no logic bench and no OpenROAD flow.

@@ -88,27 +88,29 @@ At the drawn sizes both poles sit above their zeros, P22 by 5.2% and P11 by 6.6%
 slow and slow_lowrc share the amplifier and differ only in Rf and Cf. Cf (about 0.19 pF) was set for 60 MHz at slow with worst-case passives, and M1F's transconductance at the slow corners damps slow_lowrc with best-case passives.
 The noise row follows the peaking at slow_lowrc, because the amplifier's noise current rises with frequency and the capacitance on IN. The short input unit keeps that capacitance down. MF's seven units refer the noise of every device on N2 to IN through about 1.35 mS.
 
+The project's margin rows ask for about 10% in hand on every locked row, and for bandwidth and peaking held with the photodiode and the next stage each at 0.8 and 1.2 pF. The design holds the peaking, settling, start-up, phase margin and supply current margins, and misses the bandwidth (61.5 MHz against 66 at slow), noise (23.5 nA against 22.5 at slow_lowrc) and open-loop gain (61.4 dB against 63 at slow_lowrc) margins and both load rows. The reason is one trade. The bandwidth at slow is capped by the Rf Cf pole with worst-case passives, and a smaller Cf under-damps slow_lowrc and fast, where only more output-stage current damps it again, and the supply margin leaves none at tt. The four attempts are in the design failures, and the datasheet gives the DC input range and the load capacitance over which the rows hold.
+
 ## Trim
 
 TRIM2 to TRIM0 switch 0 to 7 units of a 4 uA leg from the bias block into N2.
 The legs are short (0.2 um) PMOS sources, so their output conductance loads N2 and raises P22, while the stage 3 zero, a ratio of transconductances over C3, stays. A long-channel leg only added current, which moves P22 and its zero together.
 Each code costs about 0.2 dB of DC gain.
 
-`make trim` runs the step bench at every code at tt and slow, on the extracted core with mismatch off (build/trim/trim.log). A tail is the output's error against its own final level, in % of the step and positive beyond it, 30 ns and 100 ns after the edge's 50% point.
+`make trim` runs the step bench at every code at tt and slow, on the four extracted blocks with mismatch off (build/trim/trim.log, commit 3e6f54e). A tail is the output's error against its own final level, in % of the step and positive beyond it, 30 ns and 100 ns after the edge's 50% point.
 
 | code | tt, 30 ns rise | tt, 100 ns rise | tt, 30 ns fall | tt, 100 ns fall | slow, 30 ns rise | slow, 100 ns rise | slow, 30 ns fall | slow, 100 ns fall |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 0.0209 | 0.0017 | 0.0226 | 0.0022 | 0.0169 | -0.0180 | -0.0452 | -0.0146 |
-| 1 | 0.0135 | 0.0005 | 0.0150 | 0.0011 | -0.0122 | -0.0230 | -0.0713 | -0.0192 |
-| 2 | 0.0078 | -0.0003 | 0.0091 | 0.0003 | -0.0348 | -0.0265 | -0.0913 | -0.0226 |
-| 3 | 0.0011 | -0.0013 | 0.0021 | -0.0006 | -0.0620 | -0.0309 | -0.1154 | -0.0267 |
-| 4 | -0.0004 | -0.0015 | 0.0005 | -0.0008 | -0.0676 | -0.0311 | -0.1203 | -0.0270 |
-| 5 | -0.0068 | -0.0023 | -0.0061 | -0.0016 | -0.0937 | -0.0352 | -0.1432 | -0.0307 |
-| 6 | -0.0118 | -0.0028 | -0.0112 | -0.0021 | -0.1139 | -0.0381 | -0.1608 | -0.0334 |
-| 7 | -0.0177 | -0.0035 | -0.0173 | -0.0028 | -0.1383 | -0.0417 | -0.1821 | -0.0368 |
+| 0 | 0.0216 | 0.0017 | 0.0234 | 0.0023 | 0.0170 | -0.0178 | -0.0458 | -0.0143 |
+| 1 | 0.0143 | 0.0005 | 0.0158 | 0.0011 | -0.0121 | -0.0227 | -0.0719 | -0.0190 |
+| 2 | 0.0087 | -0.0003 | 0.0100 | 0.0003 | -0.0346 | -0.0262 | -0.0919 | -0.0223 |
+| 3 | 0.0019 | -0.0012 | 0.0030 | -0.0006 | -0.0618 | -0.0305 | -0.1159 | -0.0264 |
+| 4 | 0.0006 | -0.0014 | 0.0016 | -0.0008 | -0.0671 | -0.0308 | -0.1204 | -0.0267 |
+| 5 | -0.0057 | -0.0022 | -0.0050 | -0.0015 | -0.0929 | -0.0348 | -0.1432 | -0.0304 |
+| 6 | -0.0106 | -0.0028 | -0.0100 | -0.0021 | -0.1131 | -0.0376 | -0.1607 | -0.0331 |
+| 7 | -0.0164 | -0.0034 | -0.0161 | -0.0027 | -0.1374 | -0.0413 | -0.1820 | -0.0364 |
 
-The tails move monotonically with the code at both corners. At tt the 30 ns rise tail changes sign between codes 3 and 4 and the fall tail between codes 4 and 5. Code 4 leaves the smallest tails (at most 0.0005% of the step), so code 4 is held at every corner.
-Over the eight codes the 30 ns rise tail at tt moves by 0.039% of the step, about eighty times the larger tail at the held code.
+The tails move monotonically with the code at both corners. At tt both 30 ns tails change sign between codes 4 and 5. Code 4 leaves the smallest tails (at most 0.0016% of the step), so code 4 is held at every corner.
+Over the eight codes the 30 ns rise tail at tt moves by 0.038% of the step, about twenty-four times the larger tail at the held code.
 settle_ns at slow runs from 21.1 ns at code 0 to 20.2 ns at code 7.
 
 ## Bias, replica and feedback
@@ -120,22 +122,22 @@ VB1, VB3 and the trim line VB2 each go through an rppd of about 310 kOhm into a 
 
 The replica is one input unit, diode-connected and fed by a copy of M3L, so REF sits where IN settles (0.408 V against 0.406 V at tt). REF carries 10 pF of cap_cmim, which holds the diode's kT/C noise low.
 
-Rf is an rppd 1 um wide and 38.5 um long (9.96 kOhm of transimpedance at tt). Cf is an 11.1 um square cap_cmim.
+Rf is an rppd 1 um wide and 38.5 um long (9.96 kOhm of transimpedance at tt). Cf is a cap_cmim of 11.075 um square. Cf was tuned as an 11.1 um square on the extracted core, whose own wiring puts 2.11 fF between IN and OUT. The drawn network adds 0.72 fF and the macro's top-level wiring 0.10 fF more (2.93 fF in the macro's extraction), so Cf's side was shortened by the 0.4% of capacitance that these 0.82 fF are. The bandwidth at slow is then 61.50 MHz with the four blocks extracted, as it was before the drawing (61.51 MHz), and 61.35 MHz in the macro with its top-level wiring.
 
 ## Headroom and crossings
 
-The headroom bench takes two operating points, dark and at the held top of a 10 uA pulse, and prints the least saturation margin over the amplifying devices and current sources of the core and the bias block. Diode-connected devices, the trim switches and the TRIM inverters are left out. It also prints M1N's current at the top of the pulse (88 uA at slow_cold, 130 uA at slow_lowrc).
+The headroom bench takes two operating points, dark and at the held top of a 10 uA pulse, and prints the least saturation margin over the amplifying devices and current sources of the core and the bias block. Diode-connected devices, the trim switches and the TRIM inverters are left out. The blocks are extracted, one device a finger under new names, so amita.extracted first expands each device that the deck names into its fingers, matched by model, gate, drain and source nets and length. It also prints M1N's current at the top of the pulse (88 uA at slow_cold, 130 uA at slow_lowrc).
 
-`make crossings` runs the openloop, loop, ac, step, headroom, startup and noise benches at the crossings, on the extracted core with mismatch off (build/crossings/crossings.log). fast_hot_low is ff at 1.08 V and 125 C with typical passives, and fast_highrc is ff at 1.32 V and -40 C with worst-case passives, both defined in bench/crossings.toml.
+`make crossings` runs the openloop, loop, ac, step, headroom, startup and noise benches at the crossings, on the four extracted blocks with mismatch off (build/crossings/crossings.log, commit 3e6f54e). fast_hot_low is ff at 1.08 V and 125 C with typical passives, and fast_highrc is ff at 1.32 V and -40 C with worst-case passives, both defined in bench/crossings.toml.
 
 | crossing | bandwidth, MHz | peaking, dB | noise, nA | gain, dB | phase, deg | margin, deg | settling, ns | start-up, us | headroom, mV |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 73.3 | 0.06 | 14.0 | 68.6 | -89.4 to -83.5 | 71.8 | 16.5 | 8.4 | 209.8 |
-| fast_hot_low | 72.6 | 0.54 | 21.9 | 61.2 | -87.4 to -76.8 | 63.4 | 16.5 | 7.4 | 50.2 |
-| fast_highrc | 87.0 | 0.00 | 14.3 | 71.5 | -96.7 to -86.9 | 65.4 | 10.9 | 8.0 | 205.3 |
-| slow_lowrc | 80.6 | 0.87 | 23.5 | 61.4 | -87.2 to -78.6 | 59.0 | 15.6 | 6.4 | 110.2 |
+| slow_cold | 73.3 | 0.06 | 14.1 | 68.6 | -89.4 to -83.5 | 71.7 | 16.6 | 8.4 | 209.8 |
+| fast_hot_low | 72.5 | 0.55 | 22.0 | 61.2 | -87.4 to -76.8 | 63.3 | 16.5 | 7.4 | 50.2 |
+| fast_highrc | 87.1 | 0.00 | 14.3 | 71.5 | -96.7 to -86.9 | 65.2 | 10.9 | 8.1 | 205.4 |
+| slow_lowrc | 80.5 | 0.87 | 23.5 | 61.4 | -87.2 to -78.6 | 58.9 | 15.7 | 6.4 | 110.2 |
 
-Every row holds at every crossing except the headroom at fast_hot_low. There IN rests at 0.31 V, and M1N sits 50 mV inside saturation in the dark and M2 56 mV at the top of the pulse. The case stands in signoff/pending. Its four attempts, and the operating points that show why more width cannot close it with one input unit, are in the design failures.
+Every locked row holds at every crossing, and of the project's own rows the headroom misses at fast_hot_low. There IN rests at 0.31 V, and M1N sits 50 mV inside saturation in the dark and M2 56 mV at the top of the pulse. The case stands in signoff/pending. Its four attempts, and the operating points that show why more width cannot close it with one input unit, are in the design failures. The margin rows that miss at the locked corners miss at the crossings too, and the open-loop gain margin also misses at fast_hot_low (61.2 dB against 63).
 
 ## The model
 
@@ -149,44 +151,65 @@ model/amita.va is the front end in Verilog-A, for OpenVAF. Each stage is a node 
 
 IN carries cin to VSS and cm to OUT, Rf and Cf run from OUT to IN with Rf's thermal noise, and REF is vref behind the replica's resistance and capacitance with its own noise. e1, e2 and e3 are the paths' input noise (white, and flicker on stage 3).
 
-The model bench (amita/model.py, a command bench in signoff/amita.toml) fits these parameters at each corner. One deck runs the blocks from signoff's netlist, with the extracted core:
+The model bench (amita/model.py, a command bench in signoff/amita.toml) fits these parameters at each corner. One deck runs the blocks from signoff's netlist, with the four blocks extracted:
 
 - the amplifier with its loads, the loop closed at DC only (as the openloop bench does), for the open-loop gain, the input admittance and the output noise,
 - amita_fb driven from each side, for Rf, Cf and its capacitance at IN,
 - REF driven by a test current, for the replica's resistance, capacitance and noise.
 
-The fitter of the sizing tool gives the starting poles and zeros, and a Levenberg-Marquardt fit of the form above sets a1 to zrhp. cin and cm come from Y = s (cin + cm (1 - H)), and the noise terms from a least-squares fit of OUT's density with every term kept at or above zero. The bench then runs the transistors' closed loop (the top cell) and the model in the same fixture and load, and prints the two bandwidths, bw_error_pct and, on the model, settle_0p1_ns: the last exit from 0.1% of a 10 uA step over a 2 us record. The model's figures end in _model and the transistors' in _extracted.
+The fitter of the sizing tool gives the starting poles and zeros, and scipy's least_squares (its Levenberg-Marquardt method) fits the form above for a1 to zrhp. It replaced a small Levenberg-Marquardt loop of the project's own, and on the same netlists (the core extracted) every printed figure of the model bench stayed the same to its five digits at all five corners (`signoff sim` of the model bench before and after). cin and cm come from Y = s (cin + cm (1 - H)), and the noise terms from a least-squares fit of OUT's density with every term kept at or above zero. The bench then runs the transistors' closed loop (the top cell) and the model in the same fixture and load, and prints the two bandwidths, bw_error_pct and, on the model, settle_0p1_ns: the last exit from 0.1% of a 10 uA step over a 2 us record. The model's figures end in _model and the transistors' in _extracted.
 
-Fitted parameters in the CI run of commit 0d55bc8:
+Fitted parameters in `signoff run signoff/amita.toml` on commit 3e6f54e, with the four blocks extracted:
 
 | corner | a1 | a2 | a3 | DC gain, dB | p33, kHz | p22, MHz | p11, MHz | pfd, MHz | zrhp, GHz | cin, fF | cm, fF | Rf, kOhm | Cf, fF | worst fit error, % |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 10.13 | 13.38 | 16.17 | 67.4 | 221 | 3.86 | 58.0 | 785 | 11.8 | 271 | 36 | 9.96 | 187 | 0.47 |
-| slow | 8.94 | 8.43 | 15.15 | 61.8 | 179 | 3.35 | 47.6 | 580 | 8.8 | 258 | 35 | 11.17 | 205 | 0.86 |
-| slow_cold | 12.39 | 8.53 | 24.36 | 68.6 | 200 | 4.59 | 52.5 | 778 | 12.9 | 272 | 35 | 10.85 | 205 | 0.54 |
-| fast | 10.37 | 15.13 | 21.91 | 71.1 | 272 | 5.97 | 73.0 | 982 | 14.2 | 289 | 37 | 8.89 | 168 | 0.33 |
-| slow_lowrc | 8.41 | 8.11 | 16.01 | 61.4 | 208 | 4.07 | 51.9 | 587 | 8.9 | 258 | 35 | 9.15 | 168 | 0.62 |
+| tt | 16.33 | 104.08 | 0.37 | 67.4 | 200 | 0.31 | 35.3 | 563 | 13.2 | 271 | 36 | 9.96 | 186 | 0.94 |
+| slow | 8.98 | 8.67 | 14.63 | 61.8 | 179 | 3.24 | 47.3 | 575 | 8.8 | 258 | 35 | 11.17 | 205 | 1.07 |
+| slow_cold | 12.54 | 7.80 | 26.39 | 68.6 | 200 | 4.94 | 51.8 | 765 | 12.9 | 272 | 35 | 10.85 | 205 | 1.06 |
+| fast | 10.25 | 11.38 | 29.82 | 71.1 | 271 | 7.99 | 73.7 | 979 | 14.0 | 289 | 37 | 8.89 | 168 | 1.00 |
+| slow_lowrc | 8.46 | 8.40 | 15.32 | 61.4 | 208 | 3.89 | 51.4 | 581 | 8.9 | 258 | 35 | 9.15 | 168 | 0.69 |
 
-The white input noise of the paths at tt is 2.5 nV/rtHz for the direct path (M1F), 6.6 nV/rtHz for the fast feed and 12 nV/rtHz for stage 3, close to the budget of the architecture (2.3, 6.7 and 17). The noise fit misses OUT's density by up to 12% at single frequencies.
+At tt the fit lands in another minimum (a3 of 0.37, p22 of 0.31 MHz) that fits the response as well as the physical one. The P22 doublet nearly cancels there (1.52 MHz against 1.49 MHz in the sizing tool's general fit), so the response alone cannot place it, and the fit spends the freedom on a feature near 200 kHz. Started from the physical values of the core-only extraction (a3 of 16.2, p22 of 3.86 MHz) it lands in the same minimum, and holding every stage gain at 1 or more only pins a3 at 1. The bandwidth still agrees within 1.32%, but the noise fit at tt misses OUT's density by up to 48% at single frequencies (about 10% at the other corners), and the model's noise at tt is 19.6 nA against 18.4 nA.
+
+On the core-only extraction, where the tt fit was physical, the white input noise of the paths at tt was 2.5 nV/rtHz for the direct path (M1F), 6.6 nV/rtHz for the fast feed and 12 nV/rtHz for stage 3, close to the budget of the architecture (2.3, 6.7 and 17).
 
 Agreement in the same run:
 
 | corner | bandwidth, extracted, MHz | bandwidth, model, MHz | error, % | peaking, extracted / model, dB | noise, extracted / model, nA | 0.1% settling on the model, ns |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 87.36 | 86.13 | 1.41 | 0.36 / 0.33 | 18.4 / 19.2 | 21.6 |
-| slow | 61.51 | 60.64 | 1.41 | 0.27 / 0.24 | 19.2 / 19.7 | 31.8 |
-| slow_cold | 73.30 | 72.42 | 1.20 | 0.06 / 0.05 | 14.0 / 14.6 | 20.0 |
-| fast | 120.99 | 119.51 | 1.23 | 0.51 / 0.47 | 16.4 / 17.3 | 19.8 |
-| slow_lowrc | 80.59 | 79.70 | 1.11 | 0.87 / 0.78 | 23.5 / 24.2 | 25.4 |
+| tt | 87.31 | 86.16 | 1.32 | 0.37 / 0.33 | 18.4 / 19.6 | 21.4 |
+| slow | 61.50 | 60.64 | 1.40 | 0.28 / 0.25 | 19.2 / 19.8 | 31.5 |
+| slow_cold | 73.35 | 72.47 | 1.19 | 0.06 / 0.06 | 14.1 / 14.6 | 20.0 |
+| fast | 120.83 | 119.37 | 1.21 | 0.52 / 0.48 | 16.4 / 17.3 | 19.8 |
+| slow_lowrc | 80.47 | 79.60 | 1.08 | 0.87 / 0.79 | 23.5 / 24.2 | 25.4 |
 
-The model runs about 1.2% slow at every corner, and the cause of that steady offset was not isolated. One known approximation is that the open-loop gain is measured with Rf's far end at AC ground, while in the loop that end moves with IN. Its error grows as Rf falls. With Rf at a tenth of its value (the planted fault feedback_resistor_short) the model runs 19% fast at slow_lowrc, and the model_bandwidth row catches it.
-The slowest 0.1% settling is at slow (31.8 ns), where both doublets sit above their zeros and leave the largest positive residues.
+The model runs about 1.2% slow at every corner, and the cause of that steady offset was not isolated. One known approximation is that the open-loop gain is measured with Rf's far end at AC ground, while in the loop that end moves with IN. Its error grows as Rf falls. With Rf at a tenth of its value (the planted fault feedback_resistor_short, Rf drawn ten times as wide) the model runs 22% fast at slow_lowrc, and the model_bandwidth row catches it.
+The slowest 0.1% settling is at slow (31.5 ns), where both doublets sit above their zeros and leave the largest positive residues.
 
-The model is built for the extracted core. Run with `--schematic` at tt, the same fit lands in another minimum (a3 of 0.1, 2.3% error), because the schematic's response also shows a doublet near 85 kHz, yet the bandwidth still agrees within 1.7%.
+Run with `--schematic` at tt, the fit lands in another minimum too (a3 of 0.1, 2.3% error), because the schematic's response also shows a doublet near 85 kHz, yet the bandwidth still agrees within 1.7%.
 
 ## Layout
 
-layout/amita_amp.py draws the core from the kit's PCells, one finger a PCell, and wires it by hand. `make layout` writes build/layout/amita_amp.gds, and `make layout-png` writes doc/amita_amp_layout.png.
-The 36 input units (1 M3, 7 MF, 28 M1F) form one interleaved row with M3 at the centre and MF spread in mirrored pairs, and MFD and M2L are interleaved D L D L L D L D L D. Every array has a dummy at each end.
-C2 and C3 are cap_cmim beside and above the transistor rows, clear of FD and OUT, whose wiring sets the fast-feed pole and the output pole.
-signoff/amita_amp.toml judges the drawn core alone: DRC has no violation, LVS matches 11 devices and 7 ports, and the extracted core gives 87.4, 61.5 and 121.0 MHz of bandwidth at tt, slow and fast in the full loop. The core covers 8676 um2. The extraction adds 25 fF to IN, 42 fF to OUT, 37 fF to N2, 60 fF to N3 and 18 fF to FD.
+Each block is drawn by its own klayout.db script in layout/, from the kit's PCells, one finger a PCell, and wired by hand. The scripts share layout/drawing.py, which places rows of single-finger units with neighbours mirrored drain to drain, their tap rails, gate straps and Metal2 slots, and the Metal3 port columns (the spine) at each block's left edge. `make layout` draws every block and then the macro into build/layout, and `make layout-png` writes doc/amita_amp_layout.png and doc/amita_layout.png.
+
+The core (layout/amita_amp.py) places its 36 input units (1 M3, 7 MF, 28 M1F) in one interleaved row with M3 at the centre and MF spread in mirrored pairs, and MFD and M2L are interleaved D L D L L D L D L D. Every array has a dummy at each end. C2 and C3 are cap_cmim beside and above the transistor rows, clear of FD and OUT, whose wiring sets the fast-feed pole and the output pole.
+
+The feedback network (layout/amita_fb.py) is one upright rppd body with Cf beside its middle. IN leaves at the foot of Rf on Metal5 and OUT at its head on TopMetal1, so the two never run side by side.
+
+The bias block (layout/amita_bias.py) has the NMOS mirror (MN0, MN1, MN3, MN2) as one common-centroid array of 21 units with a dummy at each end, beside MT's two input units and the TRIM inverters. MN0 and MN2 are exactly centred, and MN1 and MN3 sit a seventh of a pitch off, since three of the devices have odd counts. The PMOS diodes MP3 and MP1 have a row of their own. The seven trim units stand in one row with MP2 at their centre and their switches beside them. The three gate-line rppd lie along the block above the rows and their cap_cmim stand in a row above them.
+
+The replica (layout/amita_replica.py) draws MR as one input unit between two dummies on the block's bottom edge, MRL as six units like M3L, and its 10 pF as two plates of 81 by 40.5 um, since one MIM may not exceed 5625 um2.
+
+The macro (layout/amita.py) copies the four blocks from their GDS and joins their port columns on a bus of Metal4 lines under the core, one line a net, each column reaching its line straight up or down on Metal3. The bias block lies under the bus, mirrored so that its columns face it, and the replica stands right of the core with its unit at the height of the core's input row. The feedback network stands left of the core with the foot of Rf level with the core's IN column, so IN runs 8 um on Metal4, while OUT runs from the head of Rf across and down the core's output column. IN and OUT are labelled at Rf's two ends, 39 um apart.
+
+Each drawn block has a configuration of its own with its locked row, run with the block extracted in the full loop and the other blocks as schematics (commit 3e6f54e):
+
+| configuration | DRC | LVS | locked row, tt / slow / fast | area, um2 | wiring, fF |
+| --- | --- | --- | --- | --- | --- |
+| amita_amp | no violation | 11 devices, 7 ports | bandwidth 87.7 / 61.7 / 121.4 MHz | 8676 | 213 |
+| amita_fb | no violation | 2 devices, 3 ports | bandwidth 89.9 / 63.3 / 124.6 MHz | 680 | 15 |
+| amita_bias | no violation | 30 devices, 10 ports | start-up 7.1 / 9.0 / 5.7 us | 23555 | 528 |
+| amita_replica | no violation | 4 devices, 4 ports | noise 18.3 / 19.2 / 16.3 nA | 8490 | 41 |
+| amita_macro | no violation | 47 devices, 9 ports | bandwidth 87.0 / 61.4 / 120.4 MHz | 49442 | 879 |
+
+In the macro's extraction IN carries 23 fF to VSS and OUT 19 fF to VSS and 11 fF to VDD, against 19, 12 and 11 fF in the core's own.

@@ -171,3 +171,7 @@ One cap_cmim of 81 um by 81 um exceeds the kit's largest MIM (rule MIM.g, 5625 u
 ## The model fault patched a schematic that no bench reads
 
 The fault that draws Rf too short patched the schematic of the feedback network. Once the network is drawn, every bench simulates its extraction, so the patch would have changed nothing. At a tenth of its length Rf is also shorter than Cf, which the layout script refuses. The fault now draws Rf ten times as wide (about 1 kOhm) in layout/amita_fb.py and redraws the layout, and the model bench still parts from the transistors by 21.8% at slow_lowrc and 11.9% at slow (scratch copy, `signoff sim` of the model bench).
+
+## The model's fit at tt on the fully extracted front end
+
+With all four blocks extracted, the model bench's fit at tt lands in another minimum (a3 of 0.37, p22 of 0.31 MHz), while the other corners stay physical (`signoff run signoff/amita.toml` on commit 3e6f54e). The P22 doublet nearly cancels at tt (1.52 MHz against 1.49 MHz in the sizing tool's general fit), so the open-loop response alone cannot place it. Starting the fit from the physical values of the core-only extraction gave the same minimum, and bounding every stage gain at 1 or more (scipy's trf method) only pinned a3 at 1, so both were left out. The bandwidth still agrees within 1.32% at tt, but the noise fit there misses OUT's density by up to 48% at single frequencies, and the model's noise at tt is 19.6 nA against the transistors' 18.4 nA. The model_bandwidth row is met, and the case is left open in the design description.
