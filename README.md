@@ -20,7 +20,7 @@ The output is read against REF, a replica of the input stage.
 
 ## Results
 
-The figures below come from `signoff run` of every configuration in signoff/ on commit 3e6f54e, at trim code 4. All four blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop. That configuration ends SIGNOFF OPEN, with five of the project's own margin rows in signoff/pending, and the five configurations of the drawn blocks and the macro end SIGNOFF PASS. The open-loop gain rows are on the same netlist, since the extraction adds capacitance only. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from `signoff run` of every configuration in signoff/ on commit 3e6f54e, at trim code 4, and the clean-clone `.ci/run` of commit d8c1e62 (documents only on top of it) gave the same figures. All four blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop. That configuration ends SIGNOFF OPEN, with five of the project's own margin rows in signoff/pending, and the five configurations of the drawn blocks and the macro end SIGNOFF PASS. The open-loop gain rows are on the same netlist, since the extraction adds capacitance only. Limits are the specification's, except the rows marked as the project's own.
 
 | row | limit | tt | worst | worst at | status |
 | --- | --- | --- | --- | --- | --- |
@@ -85,7 +85,7 @@ make offset      # output offset at dark over 30 mismatch samples at tt
 make input-range # step bench over 0 to 30 uA of DC photocurrent at every corner
 ```
 
-`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout or OpenVAF is missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit 0d55bc8 took 3 min 33 s on 8 cores.
+`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout or OpenVAF is missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit d8c1e62 with an empty HOME took 5 min 28 s on 8 cores.
 While designing, one bench at one corner is run with `signoff sim signoff/amita.toml BENCH --corner tt`.
 
 ## Ports
