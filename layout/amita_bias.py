@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, Spine, gate_contacts, gate_slots, gate_to_drain, place_units, tap_rail  # noqa: E402
+from drawing import Drawing, Spine, cap_taps, gate_contacts, gate_slots, gate_to_drain, place_units, tap_rail  # noqa: E402
 
 # devices: kind, drain, gate, source, total width and length in um, fingers
 # The trim legs I0, I1 and I2 are the schematic's parallel units XI0A to XI2D.
@@ -194,12 +194,7 @@ for index, (net, side) in enumerate(CAPS.values()):
     place('cmim', x_cap, y_cap, w=f'{side:.3f}u', l=f'{side:.3f}u')
     x_top = x_cap + 2.0
     x_bottom = x_cap + side - 2.0
-    rect('TopMetal1', x_top - 0.9, y_top, x_top + 0.9, y_cap + 1.0)
-    rect('Metal5', x_bottom - 0.4, y_bottom, x_bottom + 0.4, y_cap - 0.3)
-    via('Metal4', 'TopMetal1', x_top, y_top)
-    to_spine(net, 'Metal4', y_top, x_top, x_top + 0.2, 0.25)
-    via('Metal3', 'Metal4', column[net], y_top)
-    place('via_stack', x_bottom, y_bottom, b_layer='Metal4', t_layer='Metal5', vn_columns=2, vn_rows=2)
+    cap_taps(drawing, spine, net, x_top, x_bottom, y_top, y_bottom, y_cap)
     x_cap += side + 3.0
 to_spine('VDD', 'Metal4', y_bottom, x_bottom, x_bottom + 0.4, 0.35)
 via('Metal3', 'Metal4', column['VDD'], y_bottom)

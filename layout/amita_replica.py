@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, Spine, gate_contacts, gate_to_drain, place_units, tap_rail  # noqa: E402
+from drawing import Drawing, Spine, cap_taps, gate_contacts, gate_to_drain, place_units, tap_rail  # noqa: E402
 
 # devices: kind, drain, gate, source, total width and length in um, fingers
 DEVICES = {
@@ -101,12 +101,7 @@ for index in range(plates):
     place('cmim', x_cap, y_plate, w=f'{width:.3f}u', l=f'{length:.3f}u')
     if index:
         rect('TopMetal1', x_cap + 0.18, y_plate - CAP_GAP - 0.5, x_cap + width - 0.18, y_plate + 0.5)
-rect('TopMetal1', x_top - 0.9, y_top, x_top + 0.9, y_cap + 1.0)
-rect('Metal5', x_bottom - 0.4, y_bottom, x_bottom + 0.4, y_cap - 0.3)
-via('Metal4', 'TopMetal1', x_top, y_top)
-to_spine(top_net, 'Metal4', y_top, x_top, x_top + 0.2, 0.25)
-via('Metal3', 'Metal4', column[top_net], y_top)
-place('via_stack', x_bottom, y_bottom, b_layer='Metal4', t_layer='Metal5', vn_columns=2, vn_rows=2)
+cap_taps(drawing, spine, top_net, x_top, x_bottom, y_top, y_bottom, y_cap)
 to_spine(bottom_net, 'Metal4', y_bottom, x_bottom, x_bottom + 0.4, 0.35)
 via('Metal3', 'Metal4', column[bottom_net], y_bottom)
 

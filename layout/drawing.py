@@ -177,6 +177,17 @@ def gate_slots(drawing, spine, placed, y_strap, pitch):
     return slot
 
 
+# A cap_cmim's taps below it: the top plate down a TopMetal1 strip to a Metal4 line at
+# y_top into the spine, and the Metal5 bottom plate down to a Metal4 landing at y_bottom.
+def cap_taps(drawing, spine, net, x_top, x_bottom, y_top, y_bottom, y_cap):
+    drawing.rect('TopMetal1', x_top - 0.9, y_top, x_top + 0.9, y_cap + 1.0)
+    drawing.rect('Metal5', x_bottom - 0.4, y_bottom, x_bottom + 0.4, y_cap - 0.3)
+    drawing.via('Metal4', 'TopMetal1', x_top, y_top)
+    spine.join(net, 'Metal4', y_top, x_top, x_top + 0.2, 0.25)
+    drawing.via('Metal3', 'Metal4', spine.column[net], y_top)
+    drawing.place('via_stack', x_bottom, y_bottom, b_layer='Metal4', t_layer='Metal5', vn_columns=2, vn_rows=2)
+
+
 # picture for the documents
 def picture(gds, png, size=900):
     import klayout.lay as lay
