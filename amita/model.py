@@ -170,8 +170,9 @@ def block_deck(root):
 XAMP     ain out n2 vb1 vb3 vdd 0 amita_amp
 VSENSE   in ain 0
 XFB      out fb 0 amita_fb
-XBIAS    ibias ref trim0 trim1 trim2 vb1 vb3 n2 vdd 0 amita_bias
+XBIAS    ibias ref trim0 trim1 trim2 alc pd vb1 vb3 n2 vns en vdd 0 amita_bias
 XREPLICA ref vb3 vdd 0 amita_replica
+XSERVO   ain out ref vns en pd vdd 0 amita_servo
 XPD      in 0 photodiode
 LDC      fb in 1e6
 CDC      fb 0 1
@@ -239,7 +240,7 @@ def loop_deck(root):
 .include {root}/bench/photodiode.spice
 .include {root}/bench/fixture.spice
 
-XDUT in out ref ibias trim0 trim1 trim2 vdd 0 amita
+XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
 XPD  in 0 photodiode acmag=1
 
 .control

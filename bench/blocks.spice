@@ -4,3 +4,4 @@
 .include $ROOT/spice/amita_fb.spice
 .include $ROOT/spice/amita_bias.spice
 .include $ROOT/spice/amita_replica.spice
+.include $ROOT/spice/amita_servo.spice

@@ -1,4 +1,4 @@
-* AMITA bench fixture: supply, bench current, trim code, next-stage loads
+* AMITA bench fixture: supply, bench current, trim code, mode pins, next-stage loads
 
 * held trim code, TRIM2 the most significant bit
 .param trim=4
@@ -18,5 +18,14 @@ VT0  t0 0 {vdd * code0}
 RT2  t2 trim2 1k
 RT1  t1 trim1 1k
 RT0  t0 trim0 1k
+
+* mode pins, both low for the specification's rows
+* PD can step to pd_end at pd_at, for the wake-up bench.
+.param alc=0 pd=0 pd_end={pd} pd_at=1
+VALC valc 0 {vdd * alc}
+VPD  vpd 0 pwl(0 {vdd * pd} {pd_at} {vdd * pd} {pd_at + 1n} {vdd * pd_end})
+RALC valc alc 1k
+RPD  vpd pd 1k
+
 CLO  out 0 {cload}
 CLR  ref 0 1p

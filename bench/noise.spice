@@ -4,8 +4,10 @@
 .include $ROOT/bench/blocks.spice
 .include $ROOT/bench/fixture.spice
 
-XDUT in out ref ibias trim0 trim1 trim2 vdd 0 amita
-XPD  in 0 photodiode acmag=1
+XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
+* a DC photocurrent idc, whose own shot noise the ideal source leaves out
+.param idc=0
+XPD  in 0 photodiode iph0={idc} acmag=1
 
 .control
 * transimpedance at 1 MHz

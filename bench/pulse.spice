@@ -4,8 +4,10 @@
 .include $ROOT/bench/blocks.spice
 .include $ROOT/bench/fixture.spice
 
-XDUT in out ref ibias trim0 trim1 trim2 vdd 0 amita
-XPD  in 0 photodiode iph0=0 iph1=10u delay=200n width=1u edge=1n
+XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
+* pulse on a DC photocurrent idc
+.param idc=0
+XPD  in 0 photodiode iph0={idc} iph1={idc + 10u} delay=200n width=1u edge=1n
 
 .control
 save out ref

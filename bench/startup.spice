@@ -13,10 +13,14 @@ VT0  t0 0 0
 RT2  t2 trim2 1k
 RT1  t1 trim1 1k
 RT0  t0 trim0 1k
+VALC valc 0 0
+VPD  vpd 0 0
+RALC valc alc 1k
+RPD  vpd pd 1k
 CLO  out 0 1p
 CLR  ref 0 1p
 
-XDUT in out ref ibias trim0 trim1 trim2 vdd 0 amita
+XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
 XPD  in 0 photodiode
 
 .control

@@ -1,6 +1,6 @@
 * AMITA bias block: IBIAS mirrors, tracked output-stage line, trim leg
 
-.subckt amita_bias IBIAS REF TRIM0 TRIM1 TRIM2 VB1 VB3 ITRIM VDD VSS
+.subckt amita_bias IBIAS REF TRIM0 TRIM1 TRIM2 ALC PD VB1 VB3 ITRIM VNS EN VDD VSS
 
 * NMOS reference from IBIAS
 XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=5   ; 2 uA a finger from the 10 uA bench current
@@ -50,5 +50,28 @@ XN1 T1N TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XP1 T1N TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XN2 T2N TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XP2 T2N TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* mode logic: EN is ALC and not PD
+XN3  PDN  PD   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP3  PDN  PD   VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN4  ALCN ALC  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP4  ALCN ALC  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XP5  E1   ALCN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XP6  EN   PD   E1  VDD sg13_lv_pmos w=2u l=0.13u
+XN5  EN   ALCN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XN6  EN   PD   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XN7  ENN  EN   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP7  ENN  EN   VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* power-down: bench current to VSS, PMOS gate lines to VDD, REF to VSS
+XSB  IBIAS PD  VSS VSS sg13_lv_nmos w=2u l=0.13u        ; carries the 10 uA bench current
+XSG1 G1   PDN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XSG3 G3   PDN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XSG2 G2   PDN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XSR  REF  PD   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* servo bias line, the IBIAS diode's gate while EN is high and VSS otherwise
+XSN  VNS  EN   IBIAS VSS sg13_lv_nmos w=1u l=0.13u
+XSNG VNS  ENN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 .ends amita_bias
