@@ -50,14 +50,20 @@ model:
 	openvaf model/amita.va -o build/model/amita.osdi
 
 # block layouts, then the assembled top, redrawn on every call since they take seconds
+# The faults redraw the blocks alone, which is all that signoff/amita.toml reads.
+# The kit's PCell library writes and deletes fixed file names in the temporary folder,
+# so KLayout gets a folder of this tree's own, and copies drawn side by side don't collide.
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
-DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
+DRAW_TMP := $(CURDIR)/build/klayout-tmp
+DRAW := mkdir -p $(DRAW_TMP) && TMPDIR=$(DRAW_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 LEAF_LAYOUTS := $(filter-out layout/drawing.py,$(wildcard layout/amita_*.py))
 
-.PHONY: layout layout-png
-layout:
+.PHONY: layout layout-blocks layout-png
+layout-blocks:
 	@set -e; for script in $(LEAF_LAYOUTS); do echo "$(DRAW) $$script"; $(DRAW) $$script; done
+
+layout: layout-blocks
 	@if [ -f layout/amita.py ]; then echo "$(DRAW) layout/amita.py"; $(DRAW) layout/amita.py; fi
 
 layout-png: layout
@@ -81,7 +87,7 @@ trim: layout
 # Benches by block: amplifier openloop and loop, whole loop with the feedback network
 # ac and step, bias and replica headroom and startup, and noise once.
 CROSSINGS := slow_cold,fast_hot_low,fast_highrc,slow_lowrc
-CROSSING_BENCHES := openloop loop ac step headroom startup noise
+CROSSING_BENCHES := openloop loop ac step headroom startup noise offset servo wake
 
 .PHONY: crossings
 crossings: layout
@@ -119,13 +125,14 @@ offset: layout
 	python3 -m amita.offset build/offset/run $(OFFSET_SAMPLES) build/offset/offset.md
 
 # datasheet curves into doc/curve_*.png, and the supply rejection at every corner, mismatch off
+# The servo bench also runs at 50 uA there, for its row at that ambient.
 CURVE_CORNERS := tt,slow,slow_cold,fast,slow_lowrc
 
 .PHONY: curves
 curves: layout
 	@mkdir -p build/curves
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
-	$(SIGNOFF) sim signoff/amita.toml ac openloop psrr --corner $(CURVE_CORNERS) --samples 0 -j 2 \
+	$(SIGNOFF) sim signoff/amita.toml ac openloop psrr servo --corner $(CURVE_CORNERS) --samples 0 -j 2 \
 		--out build/curves/corners | tee build/curves/corners.log; \
 		test $${PIPESTATUS[0]} -le 1
 	! grep -qi error build/curves/corners.log

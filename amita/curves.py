@@ -1,4 +1,4 @@
-"""Datasheet curves from the ac, step, noise and openloop benches' written data."""
+"""Datasheet curves from the ac, step, noise, openloop and servo benches' written data."""
 
 import os
 import sys
@@ -125,6 +125,21 @@ def openloop(responses, path):
     save(fig, path)
 
 
+def servo(responses, ambient, path):
+    fig, axes = figure(4.5)
+    for corner, (freq, zt) in responses.items():
+        axes.semilogx(freq, 20 * np.log10(np.abs(zt)), color=COLOURS.get(corner), label=f"{corner}, dark")
+    freq, zt = ambient
+    axes.semilogx(freq, 20 * np.log10(np.abs(zt)), color=COLOURS["tt"], linestyle="--", label="tt, 50 uA")
+    axes.set_xlabel("frequency, Hz")
+    axes.set_ylabel("Zt of OUT - REF with ALC high, dBOhm")
+    axes.set_xlim(freq[0], freq[-1])
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(title="corner, DC photocurrent")
+    fig.tight_layout()
+    save(fig, path)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 4:
@@ -138,6 +153,8 @@ def main(argv=None):
         opened = read_corners(corner_run, "openloop", "openloop.txt", corners)
         trace = read_step(tt_run, "tt")
         spectrum = read_noise(tt_run, "tt")
+        servoed = read_corners(corner_run, "servo", "servo.txt", corners)
+        ambient = read_response(run_file(corner_run, "servo", "tt_idc_50u", "servo.txt"))
     except (CurveError, ResponseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -146,6 +163,7 @@ def main(argv=None):
     step("tt", trace, os.path.join(output, "curve_step.png"))
     noise("tt", spectrum, os.path.join(output, "curve_noise.png"))
     openloop(opened, os.path.join(output, "curve_openloop.png"))
+    servo(servoed, ambient, os.path.join(output, "curve_servo.png"))
     return 0
 
 

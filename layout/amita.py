@@ -17,32 +17,42 @@ from drawing import LAYERS, Drawing  # noqa: E402
 #   Rf and Cf left of the core, mirrored so the capacitor faces away, IN at the bottom
 #   the bias block under the bus, mirrored so its port columns face the bus
 #   the replica right of the core, its unit at the height of the core's input row
+#   the servo left of Rf and Cf, mirrored so its ports face them, clear of the bias block's columns
 CORE = 'amita_amp'
 PLACEMENT = {
     'amita_amp': (0.0, 0.0, None),
     'amita_fb': (-11.5, 15.36, 'y'),
     'amita_bias': (-12.0, -8.1, 'x'),
     'amita_replica': (115.8, 6.0, None),
+    'amita_servo': (-55.0, 0.0, 'y'),
 }
 
 # bus lines under the core, from the top, and the block columns that each joins
 BUS_TOP = -2.0
 BUS_PITCH = 0.8
 BUS = {
-    'VSS': [('amita_amp', 'VSS'), ('amita_bias', 'VSS'), ('amita_replica', 'VSS'), ('amita_fb', 'VSS')],
-    'VDD': [('amita_amp', 'VDD'), ('amita_bias', 'VDD'), ('amita_replica', 'VDD')],
+    'VSS': [('amita_amp', 'VSS'), ('amita_bias', 'VSS'), ('amita_replica', 'VSS'), ('amita_fb', 'VSS'),
+            ('amita_servo', 'VSS')],
+    'VDD': [('amita_amp', 'VDD'), ('amita_bias', 'VDD'), ('amita_replica', 'VDD'), ('amita_servo', 'VDD')],
     'N2': [('amita_amp', 'N2'), ('amita_bias', 'ITRIM')],
     'VB1': [('amita_amp', 'VB1'), ('amita_bias', 'VB1')],
     'VB3': [('amita_amp', 'VB3'), ('amita_bias', 'VB3'), ('amita_replica', 'VB3')],
-    'REF': [('amita_bias', 'REF'), ('amita_replica', 'REF')],
+    'REF': [('amita_bias', 'REF'), ('amita_replica', 'REF'), ('amita_servo', 'REF')],
+    'VNS': [('amita_bias', 'VNS'), ('amita_servo', 'VNS')],
+    'EN': [('amita_bias', 'EN'), ('amita_servo', 'EN')],
+    'PD': [('amita_bias', 'PD'), ('amita_servo', 'PD')],
 }
 
 # top ports: net and the block column that carries its label
 PORTS = {
     'IN': ('amita_fb', 'IN'), 'OUT': ('amita_fb', 'OUT'), 'REF': ('amita_replica', 'REF'),
     'IBIAS': ('amita_bias', 'IBIAS'), 'TRIM0': ('amita_bias', 'TRIM0'), 'TRIM1': ('amita_bias', 'TRIM1'),
-    'TRIM2': ('amita_bias', 'TRIM2'), 'VDD': ('amita_amp', 'VDD'), 'VSS': ('amita_amp', 'VSS'),
+    'TRIM2': ('amita_bias', 'TRIM2'), 'ALC': ('amita_bias', 'ALC'), 'PD': ('amita_bias', 'PD'),
+    'VDD': ('amita_amp', 'VDD'), 'VSS': ('amita_amp', 'VSS'),
 }
+
+# the servo's IN and OUT: IN on Rf's foot line, OUT on a line of its own low under Rf
+OUT_LINE = 2.5
 
 HALF = 0.2
 
@@ -99,13 +109,14 @@ for index, (net, ends) in enumerate(BUS.items()):
         xs.append(x)
     rect('Metal4', min(xs) - HALF, y - HALF, max(xs) + HALF, y + HALF)
 
-# IN: Rf's foot straight across to the core's input column, on Metal4
-foot, core_in = column('amita_fb', 'IN'), column(CORE, 'IN')
+# IN: Rf's foot straight across to the core's input column, on Metal4, and on to the servo
+foot, core_in, servo_in = column('amita_fb', 'IN'), column(CORE, 'IN'), column('amita_servo', 'IN')
 y = core_in.center().y
 assert abs(foot.center().y - y) < 0.01, 'Rf does not stand on the core input row'
-via('Metal3', 'Metal4', foot.center().x, y)
-via('Metal3', 'Metal4', core_in.center().x, y)
-rect('Metal4', foot.center().x - HALF, y - HALF, core_in.center().x + HALF, y + HALF)
+assert servo_in.bottom < y < servo_in.top, 'the servo IN column misses the input row'
+for x in (servo_in.center().x, foot.center().x, core_in.center().x):
+    via('Metal3', 'Metal4', x, y)
+rect('Metal4', servo_in.center().x - HALF, y - HALF, core_in.center().x + HALF, y + HALF)
 
 # OUT: Rf's head across on Metal4, then down the core's output column on Metal3
 # OUT takes the long way round so that IN stays short.
@@ -116,6 +127,15 @@ via('Metal3', 'Metal4', head.center().x, y)
 via('Metal3', 'Metal4', x, y)
 rect('Metal4', head.center().x - HALF, y - HALF, x + HALF, y + HALF)
 rect('Metal3', x - HALF, core_out.top - HALF, x + HALF, y + HALF)
+
+# the servo's OUT column down to its own Metal4 line, and across to the core's output column
+servo_out = column('amita_servo', 'OUT')
+x_servo = servo_out.center().x
+assert core_out.bottom < OUT_LINE < core_out.top, 'the OUT line misses the core output column'
+rect('Metal3', x_servo - HALF, OUT_LINE - HALF, x_servo + HALF, servo_out.bottom + HALF)
+via('Metal3', 'Metal4', x_servo, OUT_LINE)
+via('Metal3', 'Metal4', x, OUT_LINE)
+rect('Metal4', x_servo - HALF, OUT_LINE - HALF, x + HALF, OUT_LINE + HALF)
 
 # port labels on the columns
 for net, (block, port) in PORTS.items():

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, Spine, cap_taps, gate_contacts, gate_slots, gate_to_drain, place_units, tap_rail  # noqa: E402
+from drawing import Drawing, Spine, cap_taps, centroid, gate_contacts, gate_slots, gate_to_drain, place_units, tap_rail  # noqa: E402
 
 # devices: kind, drain, gate, source, total width and length in um, fingers
 # The trim legs I0, I1 and I2 are the schematic's parallel units XI0A to XI2D.
@@ -29,6 +29,24 @@ DEVICES = {
     'P0':  ('pmos', 'T0N', 'TRIM0', 'VDD', 1.0, 0.13, 1),
     'P1':  ('pmos', 'T1N', 'TRIM1', 'VDD', 1.0, 0.13, 1),
     'P2':  ('pmos', 'T2N', 'TRIM2', 'VDD', 1.0, 0.13, 1),
+    # mode logic and power-down switches
+    'N3':  ('nmos', 'PDN', 'PD', 'VSS', 0.5, 0.13, 1),
+    'P3':  ('pmos', 'PDN', 'PD', 'VDD', 1.0, 0.13, 1),
+    'N4':  ('nmos', 'ALCN', 'ALC', 'VSS', 0.5, 0.13, 1),
+    'P4':  ('pmos', 'ALCN', 'ALC', 'VDD', 1.0, 0.13, 1),
+    'P5':  ('pmos', 'E1', 'ALCN', 'VDD', 2.0, 0.13, 1),
+    'P6':  ('pmos', 'EN', 'PD', 'E1', 2.0, 0.13, 1),
+    'N5':  ('nmos', 'EN', 'ALCN', 'VSS', 0.5, 0.13, 1),
+    'N6':  ('nmos', 'EN', 'PD', 'VSS', 0.5, 0.13, 1),
+    'N7':  ('nmos', 'ENN', 'EN', 'VSS', 0.5, 0.13, 1),
+    'P7':  ('pmos', 'ENN', 'EN', 'VDD', 1.0, 0.13, 1),
+    'SB':  ('nmos', 'IBIAS', 'PD', 'VSS', 2.0, 0.13, 1),
+    'SG1': ('pmos', 'G1', 'PDN', 'VDD', 0.5, 0.13, 1),
+    'SG3': ('pmos', 'G3', 'PDN', 'VDD', 0.5, 0.13, 1),
+    'SG2': ('pmos', 'G2', 'PDN', 'VDD', 0.5, 0.13, 1),
+    'SR':  ('nmos', 'REF', 'PD', 'VSS', 0.5, 0.13, 1),
+    'SN':  ('nmos', 'VNS', 'EN', 'IBIAS', 1.0, 0.13, 1),
+    'SNG': ('nmos', 'VNS', 'ENN', 'VSS', 0.5, 0.13, 1),
 }
 
 # gate-line filters: rppd from the gate line to the filtered line, w, l of one stripe and bends in um
@@ -54,19 +72,36 @@ ROWS = [
     [(('P0', 'P1', 'P2'), 'plain'), (('S0', 'S1', 'S2'), 'plain'), (('I2', 'I1', 'I0', 'MP2'), 'matched')],
 ]
 
+# The mode logic sits right of the rows, under the resistors, with a spine of its own.
+# Units that share a gate stand side by side.
+LOGIC_ROWS = [
+    [(('SR', 'SB', 'N3', 'N6'), 'plain'), (('N5', 'N4'), 'plain'), (('N7', 'SN', 'SNG'), 'plain')],
+    [(('SG1', 'SG3', 'SG2'), 'plain'), (('P3', 'P6', 'P5', 'P4'), 'plain'), (('P7',), 'plain')],
+]
+LOGIC_X = 95.0
+LOGIC_NETS = ['VSS', 'VDD', 'PD', 'ALC', 'PDN', 'ALCN', 'EN', 'ENN', 'VNS', 'IBIAS', 'REF', 'G1', 'G3', 'G2']
+
+# Metal4 feeds from the logic's spine to the block's, from the bottom
+# They cross the trim row rather than the mirrors, and every analog line has a
+# supply or a static mode line beside it.
+FEEDS = ['G1', 'VSS', 'G3', 'VDD', 'G2', 'PD', 'IBIAS', 'ALC', 'REF', 'EN', 'VNS']
+
 # spine columns on Metal3, nearest the rows first
 NETS = ['VSS', 'VDD', 'IBIAS', 'REF', 'G1', 'G3', 'G2', 'VB2', 'T0N', 'T1N', 'T2N',
-        'TRIM0', 'TRIM1', 'TRIM2', 'VB3', 'VB1', 'ITRIM']
-PORTS = ['IBIAS', 'REF', 'TRIM0', 'TRIM1', 'TRIM2', 'VB1', 'VB3', 'ITRIM', 'VDD', 'VSS']
+        'TRIM0', 'TRIM1', 'TRIM2', 'VB3', 'VB1', 'ITRIM', 'ALC', 'PD', 'EN', 'VNS']
+PORTS = ['IBIAS', 'REF', 'TRIM0', 'TRIM1', 'TRIM2', 'ALC', 'PD', 'VB1', 'VB3', 'ITRIM', 'VNS', 'EN', 'VDD', 'VSS']
 
 # source and drain tracks from the bottom of each row's band; nets off the spine stay on their track
-TRACKS = ['G1', 'G3', 'G2', 'ITRIM', 'S2', 'S1', 'S0', 'T0N', 'T1N', 'T2N']
+TRACKS = ['G1', 'G3', 'G2', 'ITRIM', 'S2', 'S1', 'S0', 'T0N', 'T1N', 'T2N',
+          'IBIAS', 'REF', 'PDN', 'ALCN', 'E1', 'EN', 'ENN', 'VNS']
 
 UNIT_GAP = 0.3
 ARRAY_GAP = 1.0
 ROW_GAP = 1.0
 TRACK_PITCH = 0.55
 SLOT_PITCH = 0.6
+FEED_Y = 21.0
+FEED_PITCH = 1.2
 RESISTOR_GAP = 1.2
 
 
@@ -76,36 +111,16 @@ spine = Spine(drawing, NETS)
 column, to_spine = spine.column, spine.join
 
 
-def centroid(names):
-    # Pairs of units go symmetric about the centre from the ends inwards, each pair to the device
-    # furthest behind its share. The odd units are left for the middle, the first in the table on
-    # the centre slot. Any other odd unit moves its device's centroid by its offset over the
-    # device's count (1/7 of a pitch for MN1 and MN3).
-    counts = {name: DEVICES[name][6] for name in names}
-    pairs = {name: count // 2 for name, count in counts.items()}
-    remaining = dict(pairs)
-    half = []
-    for _ in range(sum(pairs.values())):
-        name = max(names, key=lambda name: remaining[name] / pairs[name] if pairs[name] else -1)
-        remaining[name] -= 1
-        half.append(name)
-    odd = [name for name in names if counts[name] % 2]
-    middle = [None] * len(odd)
-    spots = sorted(range(len(odd)), key=lambda spot: (abs(spot - (len(odd) - 1) / 2), spot))
-    for name, spot in zip(odd, spots):
-        middle[spot] = name
-    return half + middle + half[::-1]
-
-
 def units_of(names, style):
     if style == 'plain':
         return [(name, False) for name in names for _ in range(DEVICES[name][6])]
-    order = [(name, False) for name in centroid(names)]
+    order = [(name, False) for name in centroid(DEVICES, names)]
     return [(order[0][0], True)] + order + [(order[-1][0], True)]
 
 
-# one row of single-finger units over a band of source and drain tracks
-def draw_row(arrays, y):
+# one row of single-finger units over a band of source and drain tracks, joined to SPINE
+def draw_row(arrays, y, spine, x=0.0):
+    column, to_spine = spine.column, spine.join
     kind = DEVICES[arrays[0][0][0]][0]
     rail_net = 'VSS' if kind == 'nmos' else 'VDD'
     tap_height = 1.0 if kind == 'pmos' else 0.78
@@ -122,7 +137,6 @@ def draw_row(arrays, y):
 
     # units
     placed = []
-    x = 0.0
     for names, style in arrays:
         array, x = place_units(drawing, DEVICES, units_of(names, style), x, y_active, UNIT_GAP)
         placed += array
@@ -168,7 +182,22 @@ def draw_row(arrays, y):
 # rows
 y = 0.0
 for arrays in ROWS:
-    y = draw_row(arrays, y)
+    y = draw_row(arrays, y, spine)
+
+# mode logic and its feeds to the block's spine
+# The feeds run on Metal4 to pass over the rows' first and second metal.
+logic = Spine(drawing, LOGIC_NETS, first=LOGIC_X - 2.0)
+y_logic = 0.0
+for arrays in LOGIC_ROWS:
+    y_logic = draw_row(arrays, y_logic, logic, LOGIC_X)
+assert y_logic <= y, 'the mode logic reaches the resistors'
+for index, net in enumerate(FEEDS):
+    y_feed = FEED_Y + FEED_PITCH * index
+    logic.reach[net].append(y_feed)
+    via('Metal3', 'Metal4', logic.column[net], y_feed)
+    to_spine(net, 'Metal4', y_feed, logic.column[net] - 0.2, logic.column[net] + 0.2, 0.2)
+    via('Metal3', 'Metal4', column[net], y_feed)
+logic.draw([])
 
 # gate-line resistors, lying along x with the gate line at the near end
 # The far end returns to the spine on Metal2 over its own body.

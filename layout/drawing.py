@@ -188,6 +188,26 @@ def cap_taps(drawing, spine, net, x_top, x_bottom, y_top, y_bottom, y_cap):
     drawing.place('via_stack', x_bottom, y_bottom, b_layer='Metal4', t_layer='Metal5', vn_columns=2, vn_rows=2)
 
 
+# Common-centroid order of single-finger units: pairs go symmetric about the centre from the
+# ends inwards, each pair to the device furthest behind its share, and the odd units are left
+# for the middle, the first in the table on the centre slot.
+def centroid(devices, names):
+    counts = {name: devices[name][6] for name in names}
+    pairs = {name: count // 2 for name, count in counts.items()}
+    remaining = dict(pairs)
+    half = []
+    for _ in range(sum(pairs.values())):
+        name = max(names, key=lambda name: remaining[name] / pairs[name] if pairs[name] else -1)
+        remaining[name] -= 1
+        half.append(name)
+    odd = [name for name in names if counts[name] % 2]
+    middle = [None] * len(odd)
+    spots = sorted(range(len(odd)), key=lambda spot: (abs(spot - (len(odd) - 1) / 2), spot))
+    for name, spot in zip(odd, spots):
+        middle[spot] = name
+    return half + middle + half[::-1]
+
+
 # picture for the documents
 def picture(gds, png, size=900):
     import klayout.lay as lay
