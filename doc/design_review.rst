@@ -5,7 +5,8 @@ The plan was reviewed before design work by hand calculation of concrete failing
 Each row gives the case, how bad it is, what changed, and the bench or run that now covers it.
 Rows 1 to 7 come from the first round. Row 8 comes from a second reading of the plan against the specification.
 Rows 9 to 13 come from a review of the rules for the corners, and rows 14 to 18 from measurements of the first cut away from typical.
-Rows 19 to 23 come from the review of the plan's later steps, the ambient-light servo with power-down and the dipole calibration mode. Neither is built yet, so those rows name the rows and tests that will cover them.
+Rows 19 to 23 come from the review of the plan's later steps, the ambient-light servo with power-down and the dipole calibration mode, and rows 24 to 28 from the review of the resized calibration mode. The calibration mode is not built yet, so its rows name the rows and tests that will cover it.
+Rows 29 to 36 are failing cases met while the servo and power-down were designed, each measured on a scratch deck of the schematic before its fix.
 
 .. list-table::
    :header-rows: 1
@@ -120,14 +121,79 @@ Rows 19 to 23 come from the review of the plan's later steps, the ambient-light 
      - A PMOS source can only pull OUT down while the dark offset has either sign, and a plainly degenerated source with a fixed weak-inversion tail spreads the servo's unity-gain frequency about twelvefold, so a 2 us pulse droops 4.4% or 100 Hz flicker is cut by only 4.5 dB.
      - misses the offset, droop or flicker budget
      - A standing sink of at least 1.4 uA at IN, a regulated source whose transconductance is 1/Rs at every current, a PTAT integrator tail, and a window of 0.5 to 1.6 kHz.
-     - not built yet (servo); alc_offset, alc_droop and alc_noise rows, the printed unity-gain frequency at 0 and 50 uA and the flicker rejection
+     - alc_offset, alc_droop and alc_noise rows, and the printed servo_unity_dark, servo_unity_ambient and flicker_rejection rows
    * - 22
      - An ambient step of 0 to 50 uA at a unity-gain frequency of 0.3 kHz takes 3.3 ms of exponential settling after 4.4 ms of integrator slew, and a sample with 1.5 mV of residual offset never comes within 1 mV of REF.
      - misses the recovery row
      - Slew boost while OUT minus REF exceeds about 50 mV, recovery budgeted as ln(V0 / 1 mV) time constants plus the slew, the lowest unity-gain frequency raised to 0.5 kHz, and the row judged against the settled level.
-     - not built yet (servo); alc_recovery row
+     - alc_recovery row
    * - 23
      - The calibration logic has no reset, so at power-up with CLK stopped its flops come up at random. The calibration sink can be on, a random code can drive the trim leg, and CAL_DONE is X in Icarus.
      - misses every row at start-up, and the reset test
      - A power-on reset from the bias block, ORed with PD, clears the logic to the sink off, the code from the TRIM pins and CAL_DONE low.
      - not built yet (calibration mode); the start-up row with the logic present, and the Icarus reset test
+   * - 24
+     - With ALC high during a calibration the servo centres the calibration square wave, so OUT swings 50 mV about REF and the servo's droop between y1 and y2 reverses with each edge like a tail.
+     - misses the resolution row with ALC high
+     - The servo's integrator is held during a calibration, and the ambient under which a calibration is valid is stated.
+     - not built yet (calibration mode); the calibration row with ALC high and ambient present
+   * - 25
+     - y1 and y2 entering the integrator as separate packets of about 97 mV and 2 mV leave a finite-gain error of about 95 uV a period with a 60 dB OTA, a false tail larger than any tail at tt.
+     - misses the resolution row
+     - y2 - y1 is formed on the sampling capacitor, and the integrator's gain over its capacitor ratio is at least 2N.
+     - not built yet (calibration mode); the calibration row on transistors and on the model
+   * - 26
+     - A code multiplexer that follows the logic only once CAL_DONE is high leaves the pins' code 4 on the trim leg at every trial, so the search ends at code 7.
+     - the calibration does not search
+     - The logic's code register drives the trim leg from the synchronised CAL edge on.
+     - not built yet (calibration mode); the transistor calibration at every corner and the logic's bench
+   * - 27
+     - The servo's 20 fF on IN, a 10 fF calibration sink and a 20 fF track-and-hold add 0.074 dB to the 0.87 dB of peaking at slow_lowrc, past the project's 0.9 dB margin row.
+     - breaks a met row
+     - The calibration's parts sit behind switches open while idle, at most about 5 fF each on IN and OUT.
+     - peaking_margin row; not built yet for the calibration parts
+   * - 28
+     - The noise a period leaves out the hold capacitor's kT/C, so N of 4,000 periods gives z of 2.0 rather than 3.
+     - misses the calibration time or its confidence
+     - Every sampled kT/C is counted, and N and the calibration time are derived again.
+     - not built yet (calibration mode); the printed calibration time and the model record
+   * - 29
+     - The integrator's NMOS pair at 2.6 nA a side, 10 by 20 um, has an Early voltage near 3 V, so the integrator's gain is about 80 and the residual offset moves 3 mV between dark and 50 uA.
+     - misses the offset budget with ambient
+     - The pair is self-cascoded (2 by 100 um under 8 by 1 um), about 50 V of Early voltage.
+     - alc_offset row at dark; the offset at 50 uA from scratch decks, in the design description
+   * - 30
+     - The integrator's PMOS mirror at 1 by 100 um sits at 0.38 V of Vsg and draws 20 to 35 pA of gate current from its own diode node, 0.65 mV of offset at tt.
+     - misses the offset budget
+     - The mirror is 3 by 33 um at a lower Vsg, with about 3 pA of gate current.
+     - alc_offset row
+   * - 31
+     - At 125 C a 10 um wide PMOS drain leaks about 0.57 nA into the integrator's nA-level nodes, and its leakage follows the drain voltage like a 3 V Early voltage.
+     - misses the servo's gain at slow
+     - The integrator's devices are 2 and 3 um wide, and the mirror's diode and output leak alike.
+     - alc rows at slow and slow_lowrc
+   * - 32
+     - A 2 us pulse at a unity-gain frequency of 1.6 kHz droops 2%, and a slew boost that acts above 50 mV would raise that, since a 10 uA pulse puts 100 mV on OUT.
+     - misses the droop row
+     - An RC prefilter of about 6 us ahead of the integrator, so a 2 us pulse reaches the integrator at a tenth of its height. The boost then acts on the filtered difference.
+     - alc_droop row
+   * - 33
+     - The regulation loop holds S at VI plus a shift, so its own input noise reaches IN as v_n / RS within its bandwidth. With small devices and 800 um2 of capacitance on G the input noise at dark is 27 nA at tt.
+     - misses the noise row with ALC high
+     - Large regulation devices, a filtered cascode line and about 2,700 um2 of accumulation capacitance on G, and RS raised to 6.5 kOhm. More capacitance costs the servo's phase margin.
+     - alc_noise and alc_noise_ambient rows, pending at slow_lowrc
+   * - 34
+     - The prefilter's 1.2 MOhm as one rhigh piece puts about 18 fF on OUT in the kit's model, and with the servo's other devices the peaking at slow_lowrc rises from 0.87 to 0.905 dB.
+     - breaks the met peaking_margin row
+     - The resistor is drawn in eight pieces, and Cf is 1% larger (11.13 um side).
+     - peaking_margin row, bandwidth row at slow
+   * - 35
+     - With ALC high and 50 uA at slow_cold, ngspice's gmin stepping fails and its fallback leaves an operating point that breaks Kirchhoff's current law at the cascode line, with OUT 0.5 V above REF.
+     - voids the 50 uA rows
+     - The configurations run with itl1=1000, and the operating point converges at every corner.
+     - alc_ambient_transimpedance, alc_ambient_settling and alc_noise_ambient rows
+   * - 36
+     - The standing sink's NMOS with its gate at VSS leaks 5 nA into VSS at slow with ALC low.
+     - misses the plan's leakage budget
+     - A switch in series at the sink's source, off with ALC low: 0.16 nA. The source MS still leaks about 2.9 nA at slow (see the datasheet).
+     - servo off-state leakage, printed in the datasheet from a scratch deck

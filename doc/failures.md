@@ -175,3 +175,66 @@ The fault that draws Rf too short patched the schematic of the feedback network.
 ## The model's fit at tt on the fully extracted front end
 
 With all four blocks extracted, the model bench's fit at tt lands in another minimum (a3 of 0.37, p22 of 0.31 MHz), while the other corners stay physical (`signoff run signoff/amita.toml` on commit 3e6f54e). The P22 doublet nearly cancels at tt (1.52 MHz against 1.49 MHz in the sizing tool's general fit), so the open-loop response alone cannot place it. Starting the fit from the physical values of the core-only extraction gave the same minimum, and bounding every stage gain at 1 or more (scipy's trf method) only pinned a3 at 1, so both were left out. The bandwidth still agrees within 1.32% at tt, but the noise fit there misses OUT's density by up to 48% at single frequencies, and the model's noise at tt is 19.6 nA against the transistors' 18.4 nA. The model_bandwidth row is met, and the case is left open in the design description.
+
+## The integrator's gain was set by the NMOS pair's output resistance
+
+The servo's first integrator, a 10 by 20 um NMOS pair into a PMOS mirror at 2.6 nA a side, had a DC gain of about 80, so the residual offset moved 3 mV between dark and 50 uA while the integrator's output moved 0.24 V (scratch decks of the schematic at tt).
+The kit's long lv NMOS has an Early voltage of about 3 V at L = 20 um in weak inversion, from its halo implants, and stacking two devices only doubled it.
+The pair is now self-cascoded, 2 by 100 um under 8 by 1 um, with an Early voltage of 45 to 70 V, and the residual offset moves 0.2 mV at tt between dark and 50 uA.
+
+## Gate current of the integrator's mirror offset the servo
+
+A PMOS mirror of 1 by 100 um at 1.5 nA sits at 0.38 V of Vsg, and each device draws about 20 pA of gate current (35 pA at fast) from the mirror's diode node, which left -0.65 mV of offset at tt.
+The mirror is now 3 by 33 um, where the same current needs less Vsg and the gate current falls to about 3 pA.
+
+## Junction leakage of wide PMOS drains at 125 C
+
+At slow a 10 um wide PMOS drain leaks about 0.57 nA into its well, and the leakage follows the drain voltage like a 3 V Early voltage, against an integrator that runs on 1 to 5 nA.
+The integrator's devices are 2 and 3 um wide, and the mirror's diode and output, drawn alike, leak alike.
+
+## The regulation loop's noise reached IN
+
+The regulated source holds S at VI plus a fixed shift, so the regulation amplifier's input noise reaches IN as v_n / RS within the loop's bandwidth, which must stay a few times above the servo's own crossover near 1 kHz.
+The first regulation amplifier, with small devices and 800 um2 of accumulation capacitance on G, gave 27 nA of input noise at dark at tt, against 18.4 nA with the servo off (scratch decks of the schematic).
+Large regulation devices, a filtered cascode line and 2,700 um2 on G brought it to 19.5 nA. More capacitance on G gave little more (24.1 to 24.0 nA at slow_lowrc for 4,800 and 12,500 um2) and cost the servo's phase margin (61 to 51 and 43 degrees).
+
+## The regulation amplifier ran out of room near VDD
+
+At dark S sits about 10 mV under VDD, and a regulation pair of equal devices put VI within 130 mV of VDD, where the integrator's PMOS mirror leaves saturation and the residual offset grows.
+MQ is now a narrow, long device against a wide MQR, so VI sits about 0.15 V under S. A larger shift put VI under the integrator's own headroom at 50 uA and slow (5.5 mV of residual offset there), so the shift is a compromise.
+
+## Mirrors of unequal length drifted over the corners
+
+The Widlar cell's reference, one 1 by 16 um NMOS against the bias block's 2 by 2 um diode, carried 30% more at slow_cold than at tt, and the boost pairs' devices of 0.5 and 2 um fingers set an integrator tail that moved fivefold over the corners.
+The reference is now five 1 by 2 um units in series, and every mirror and offset pair uses equal lengths and equal finger widths.
+
+## The operating point at slow_cold with 50 uA was wrong
+
+With ALC high and 50 uA at slow_cold, ngspice's dynamic gmin stepping failed, and its fallback returned an operating point that breaks Kirchhoff's current law at the regulation amplifier's cascode line, with OUT 0.5 V above REF. A transient from dark at the same corner recovered normally.
+Every configuration now runs with itl1=1000, and the operating point converges at every corner.
+
+## The standing sink leaked at 125 C
+
+A 2 by 2 um NMOS with its gate at VSS leaks 5 nA at slow, enough to break the plan's budget of 1 nA on IN with ALC low.
+The sink has a switch in series at its source, off with ALC low, and leaks 0.16 nA. The source MS, which must carry 55 uA, still leaks about 2.9 nA at slow with its gate at VDD (scratch deck of the extracted servo), which is noted in the datasheet.
+
+## The servo's capacitance on OUT broke the peaking margin
+
+The prefilter's 1.2 MOhm drawn as one rhigh piece of 400 um put about 18 fF on OUT, since the kit's model lumps half of a resistor's capacitance at each end, and peaking at slow_lowrc rose 0.03 dB. Drawn as eight pieces of 50 um, the resistor adds 0.013 dB.
+With the servo drawn and present but off, peaking_margin still rose from 0.87 to 0.905 dB on the extracted blocks (`signoff run signoff/amita.toml` of the working tree). Cf grew by 1% (side 11.13 um), which gives 0.883 dB at slow_lowrc and 60.9 MHz at slow.
+
+## Noise with the servo on at slow_lowrc
+
+With ALC high at dark the input noise at slow_lowrc is 25.22 nA against the specification's 25 nA, on the extracted blocks (`signoff run signoff/amita.toml` of the working tree). The row stands in signoff/pending.
+A scratch deck of the schematic split the servo's share by frequency. Above 1 MHz it adds a flat 0.9 pA/rtHz, the shot-like noise of the 1.75 uA that MS carries at dark (the 1.55 uA sink and the photodiode's 0.3 uA of dark current at 125 C) and of the sink itself, about 7 nA over the band. From 10 to 100 kHz the regulation loop and the integrator add about 2.4 nA more. On the 23.7 nA of the front end with the servo off, a servo with a noiseless regulation loop would still give about 24.7 nA.
+
+The scratch deck integrates 20 points a decade and reads about 0.8 nA under the noise bench (22.8 against 23.6 nA with the servo off on the schematic), so each attempt gives the figure it was measured with.
+
+| attempt | change | scratch deck, nA | noise bench, schematic, nA | noise bench, extracted, nA | cost |
+| --- | --- | --- | --- | --- | --- |
+| 1 | larger regulation devices, filtered cascode line, 2,700 um2 on G, sink at 1.45 uA in strong inversion | 24.29 | 25.13 | | |
+| 2 | attempt 1 with 4,800 and then 12,500 um2 on G | 24.08 and 24.03 | | | servo phase margin 51 and 43 degrees |
+| 3 | attempt 1 with RS from 5.2 to 6.5 kOhm and Cf 1% larger | | 25.05 | 25.22 | sink back at 1.55 uA to keep 1.4 uA at every corner |
+
+RS at 6.5 kOhm brought the noise with 50 uA cancelled from 30.58 to 29.3 nA, within its own row, and the sink's bound of 1.4 uA (three sigma of the dark offset) sets the standing current whose shot noise remains.
+The shot noise of a source at a few microamperes falls below 2qI only with a degeneration drop well above n UT, which 1.75 uA across 6.5 kOhm (11 mV) does not give. A larger RS would take the room MS needs at 55 uA and slow_cold, where G already sits at 0.12 V.
