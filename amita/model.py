@@ -167,12 +167,16 @@ def block_deck(root):
 .include {root}/bench/fixture.spice
 
 * amplifier, loop closed at DC only, its input current sensed
+* The servo's REF side is held at AC ground, so the open-loop swing on OUT does not reach
+* REF through its prefilter and load the replica's noise.
 XAMP     ain out n2 vb1 vb3 vdd 0 amita_amp
 VSENSE   in ain 0
 XFB      out fb 0 amita_fb
 XBIAS    ibias ref trim0 trim1 trim2 alc pd vb1 vb3 n2 vns en vdd 0 amita_bias
 XREPLICA ref vb3 vdd 0 amita_replica
-XSERVO   ain out ref vns en pd vdd 0 amita_servo
+XSERVO   ain out sref vns en pd vdd 0 amita_servo
+LSREF    sref ref 1e6
+CSREF    sref 0 1
 XPD      in 0 photodiode
 LDC      fb in 1e6
 CDC      fb 0 1

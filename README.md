@@ -4,6 +4,7 @@ AMITA is a transimpedance front end for the photodiode of an industrial light-cu
 A 10 kOhm rppd resistor with a 0.19 pF cap_cmim closes a shunt-feedback loop around a three-stage multipath order-reduction amplifier.
 The amplifier has no compensation capacitor. Its stages feed forward so that each zero cancels a pole, which leaves one dominant pole and the gain of three stages without stacked devices.
 The output is read against REF, a replica of the input stage.
+With ALC high, an ambient-light servo takes the DC photocurrent off IN so that OUT rests at REF, and PD high powers the IP down.
 
 ```
                  +----------[ Rf || Cf ]------------+
@@ -15,52 +16,75 @@ The output is read against REF, a replica of the input stage.
    IBIAS ------> [ amita_bias ] --+-------+
    TRIM[2:0] --->      ^ REF
                        |
+   ALC, PD ----->      |                 VNS, EN
                  [ amita_replica ] <-- VB3 -----------------> REF (1 pF next stage)
+                                                         |
+                 [ amita_servo ] <-- OUT, REF, VNS, EN, PD
+                        |
+                        +--> current into IN, taking the DC photocurrent off it
 ```
 
 ## Results
 
-The figures below come from `signoff run` of every configuration in signoff/ on commit 3e6f54e, at trim code 4, and the clean-clone `.ci/run` of commit d8c1e62 (documents only on top of it) gave the same figures. All four blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop. That configuration ends SIGNOFF OPEN, with five of the project's own margin rows in signoff/pending, and the five configurations of the drawn blocks and the macro end SIGNOFF PASS. The open-loop gain rows are on the same netlist, since the extraction adds capacitance only. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from the clean-clone `.ci/run` of commit 672eb3b, at trim code 4. All five blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop, with ALC and PD low unless the row says otherwise. That configuration ends SIGNOFF OPEN, with six of the project's own rows in signoff/pending (five margin rows and the noise with the servo on at slow_lowrc), and the six configurations of the drawn blocks and the macro end SIGNOFF PASS. The open-loop gain rows are on the same netlist, since the extraction adds capacitance only. Limits are the specification's, except the rows marked as the project's own.
 
 | row | limit | tt | worst | worst at | status |
 | --- | --- | --- | --- | --- | --- |
 | transimpedance at 1 MHz | 77 to 83 dBOhm | 79.96 | 78.98 | fast | met |
-| bandwidth | at least 60 MHz | 87.3 | 61.5 | slow | met |
-| peaking | at most 1 dB | 0.37 | 0.87 | slow_lowrc | met |
-| input noise, 10 kHz to 60 MHz | at most 25 nA | 18.4 | 23.5 | slow_lowrc | met |
+| bandwidth | at least 60 MHz | 86.5 | 60.9 | slow | met |
+| peaking | at most 1 dB | 0.37 | 0.88 | slow_lowrc | met |
+| input noise, 10 kHz to 60 MHz | at most 25 nA | 18.5 | 23.7 | slow_lowrc | met |
 | open-loop DC gain | at least 60 dB | 67.4 | 61.4 | slow_lowrc | met |
-| settling to 1%, worse edge | at most 30 ns | 13.5 | 20.6 | slow | met |
+| settling to 1%, worse edge | at most 30 ns | 13.7 | 20.9 | slow | met |
 | supply current | at most 1.0 mA at tt | 0.940 | | tt | met |
 | phase margin | at least 45 deg | 61.7 | 53.5 | fast | met |
 | start-up | at most 20 us | 7.2 | 9.0 | slow | met |
-| function, whole circuit from IBIAS | 77 to 83 dBOhm | 79.96 | 78.98 | fast | met |
-| settling over 20 mismatch samples | at most 30 ns | | 17.4 | tt sample 14 | met |
-| open-loop gain over 20 mismatch samples | at least 60 dB | | 66.0 | tt sample 19 | met |
+| function, whole circuit from IBIAS | 77 to 83 dBOhm | 79.95 | 78.97 | fast | met |
+| settling over 20 mismatch samples | at most 30 ns | | 17.6 | tt sample 14 | met |
+| open-loop gain over 20 mismatch samples | at least 60 dB | | 65.8 | tt sample 16 | met |
 | open-loop gain at slow_cold (stretch) | at least 66 dB | | 68.6 | slow_cold | met |
-| model bandwidth against transistors | at most 10% | 1.32 | 1.40 | slow | met |
-| settling to 0.1% on the model (stretch) | at most 100 ns | 21.4 | 31.5 | slow | met |
+| model bandwidth against transistors | at most 10% | 1.33 | 1.38 | slow | met |
+| settling to 0.1% on the model (stretch) | at most 100 ns | 21.7 | 32.5 | slow | met |
 | headroom, dark and at the top of a 10 uA pulse (own row) | at least 100 mV | 177.5 | 104.6 | slow | met |
-| order reduction, open-loop phase 3 to 300 MHz (own rows) | -105 to -75 deg | -89.6 to -85.4 | -99.1 and -76.5 | fast and slow | met |
-| bandwidth margin (own row) | at least 66 MHz | 87.3 | 61.5 | slow | not met, pending |
-| peaking margin (own row) | at most 0.9 dB | 0.37 | 0.87 | slow_lowrc | met |
-| noise margin (own row) | at most 22.5 nA | 18.4 | 23.5 | slow_lowrc | not met, pending |
-| settling margin (own row) | at most 27 ns | 13.5 | 20.6 | slow | met |
+| order reduction, open-loop phase 3 to 300 MHz (own rows) | -105 to -75 deg | -89.6 to -85.4 | -99.2 and -76.6 | fast and slow | met |
+| bandwidth margin (own row) | at least 66 MHz | 86.5 | 60.9 | slow | not met, pending |
+| peaking margin (own row) | at most 0.9 dB | 0.37 | 0.88 | slow_lowrc | met |
+| noise margin (own row) | at most 22.5 nA | 18.5 | 23.7 | slow_lowrc | not met, pending |
+| settling margin (own row) | at most 27 ns | 13.7 | 20.9 | slow | met |
 | start-up margin (own row) | at most 18 us | 7.2 | 9.0 | slow | met |
 | open-loop gain margin (own row) | at least 63 dB | 67.4 | 61.4 | slow_lowrc | not met, pending |
 | phase margin, with margin (own row) | at least 50 deg | 61.7 | 53.5 | fast | met |
 | supply current margin (own row) | at most 0.95 mA at tt | 0.940 | | tt | met |
-| bandwidth, photodiode and load 0.8 to 1.2 pF (own row) | at least 60 MHz | 83.5 | 58.6 | slow, 1.2 pF IN, 0.8 pF OUT | not met, pending |
-| peaking, photodiode and load 0.8 to 1.2 pF (own row) | at most 1 dB | 0.97 | 1.55 | slow_lowrc, 1.2 pF both | not met, pending |
+| bandwidth, photodiode and load 0.8 to 1.2 pF (own row) | at least 60 MHz | 82.8 | 58.0 | slow, 1.2 pF IN, 0.8 pF OUT | not met, pending |
+| peaking, photodiode and load 0.8 to 1.2 pF (own row) | at most 1 dB | 0.96 | 1.56 | slow_lowrc, 1.2 pF both | not met, pending |
+
+The servo's and power-down's rows are the project's own, from the same run:
+
+| row, ALC high unless said | limit | tt | worst | worst at | status |
+| --- | --- | --- | --- | --- | --- |
+| transimpedance of a 10 uA pulse on 50 uA of DC photocurrent | 77 to 83 dBOhm | 79.95 | 78.97 | fast | met |
+| 1% settling of a 10 uA step on 50 uA | at most 30 ns | 13.7 | 20.9 | slow | met |
+| OUT minus REF at dark over 20 mismatch samples | within 2 mV | | -1.46 | tt sample 11 | met |
+| input noise at dark | at most 25 nA | 20.3 | 25.2 | slow_lowrc | not met, pending |
+| input noise with 50 uA cancelled, its shot noise left out | at most 30 nA | 23.7 | 29.3 | slow_lowrc | met |
+| droop at the end of a 2 us, 10 uA pulse | at most 2% | 0.12 | 0.17 | slow_lowrc | met |
+| recovery to 1 mV after an ambient step of 0 to 50 uA | at most 3 ms | 0.61 | 1.04 | slow_cold | met |
+| extra supply current at dark | at most 5 uA at tt | 2.2 | | tt | met |
+| supply current with PD high | at most 1 uA at tt | 0.023 | 0.33 (printed) | slow | met |
+| settling after PD falls, ALC low | at most 20 us | 6.8 | 8.6 | slow | met |
+| servo unity-gain frequency, dark and 50 uA (printed) | 0.5 to 1.6 kHz | 0.95, 0.99 | 0.60 and 1.37 | slow_cold and slow_lowrc | inside |
+| rejection of 100 Hz lamp flicker (printed) | at least 14 dB | 19.8 | 15.9 | slow_cold | met |
 
 | drawn cell, own configuration | DRC, LVS | locked row, worst | area |
 | --- | --- | --- | --- |
-| amita_amp, the core | clean, match | bandwidth 61.7 MHz at slow | 8676 um2 |
-| amita_fb, Rf and Cf | clean, match | bandwidth 63.3 MHz at slow | 680 um2 |
-| amita_bias | clean, match | start-up 9.0 us at slow | 23555 um2 |
-| amita_replica | clean, match | noise 19.2 nA at slow | 8490 um2 |
-| amita, the macro extracted whole | clean, match | bandwidth 61.4 MHz at slow | 49442 um2 |
+| amita_amp, the core | clean, match | bandwidth 61.2 MHz at slow | 8676 um2 |
+| amita_fb, Rf and Cf | clean, match | bandwidth 62.7 MHz at slow | 682 um2 |
+| amita_bias | clean, match | start-up 9.0 us at slow | 23775 um2 |
+| amita_replica | clean, match | noise 19.3 nA at slow | 8490 um2 |
+| amita_servo | clean, match | bandwidth 62.7 MHz at slow, servo extracted and off | 17715 um2 |
+| amita, the macro extracted whole | clean, match | bandwidth 60.7 MHz at slow | 88387 um2 |
 
-The margin rows ask for about 10% in hand on every locked row. Five of them miss, because the bandwidth at slow (Rf Cf with worst-case passives) and the damping at slow_lowrc and fast (best-case passives) pull Cf opposite ways, and only output-stage current damps both, which the supply margin at tt does not leave. Their four recorded attempts are in doc/failures.md. The DC input range (a 10 uA step on DC photocurrent still settling to 1% in 30 ns) is 15 uA at slow and at least 30 uA at tt and fast (`make input-range`). The crossings, the trim sweep, the doublet fits, the input range and the sizing search are make targets outside CI, and doc/design.md and doc/datasheet.md record their results. One crossing misses the headroom row and stands in signoff/pending. doc/datasheet.md gives every row at every corner, the load sweep, the curves, the supply rejection and the offset at dark, and doc/port_note.md the move from the 0.5 um original.
+The margin rows ask for about 10% in hand on every locked row. Five of them miss, because the bandwidth at slow (Rf Cf with worst-case passives) and the damping at slow_lowrc and fast (best-case passives) pull Cf opposite ways, and only output-stage current damps both, which the supply margin at tt does not leave. Their four recorded attempts are in doc/failures.md. The noise with the servo on misses 25 nA at slow_lowrc by 0.22 nA, because the standing current's shot noise in the servo's source and sink adds about 7 nA to the 23.7 nA of the front end there. Its three recorded attempts are in doc/failures.md too. The crossings, the trim sweep, the doublet fits, the DC input range and the sizing search are make targets outside CI, and doc/design.md and doc/datasheet.md record their results. One crossing misses the headroom row and stands in signoff/pending. doc/datasheet.md gives every row at every corner, the modes, the load sweep, the curves, the supply rejection and the offset at dark, and doc/port_note.md the move from the 0.5 um original.
 
 ![AMITA macro layout](doc/amita_layout.png)
 
@@ -74,6 +98,7 @@ The project needs the `signoff` command of this machine, ngspice 45 with the kit
 make sim         # the whole circuit at typical, from the bench current (pulse bench, tt)
 make test        # unit tests, then the layouts and the model, then signoff run, whole, on every configuration in signoff/
 make layout      # draws every block from layout/, then the macro, into build/layout/
+make layout-blocks # draws the blocks alone, as the faults do
 make layout-png  # writes doc/amita_amp_layout.png and doc/amita_layout.png
 make model       # compiles model/amita.va into build/model/amita.osdi
 make doublets    # pole-zero fit of the openloop bench at the five corners
@@ -85,7 +110,7 @@ make offset      # output offset at dark over 30 mismatch samples at tt
 make input-range # step bench over 0 to 30 uA of DC photocurrent at every corner
 ```
 
-`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout or OpenVAF is missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit d8c1e62 with an empty HOME took 5 min 28 s on 8 cores.
+`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout or OpenVAF is missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit 672eb3b with an empty HOME took 12 min 50 s on 8 cores.
 While designing, one bench at one corner is run with `signoff sim signoff/amita.toml BENCH --corner tt`.
 
 ## Ports
@@ -97,13 +122,21 @@ While designing, one bench at one corner is run with `signoff sim signoff/amita.
 | REF | analog output | the quiescent level of IN | replica reference for the next stage |
 | IBIAS | current input | 10 uA into the pin | bench bias current |
 | TRIM0, TRIM1, TRIM2 | static logic | VSS or VDD | trim code, TRIM2 the most significant bit |
+| ALC | static logic | VSS or VDD | high turns the ambient-light servo on |
+| PD | static logic | VSS or VDD | high powers the IP down |
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply |
+
+| ALC | PD | mode |
+| --- | --- | --- |
+| low | low | DC-coupled front end, OUT at REF plus 10 mV per uA of all photocurrent |
+| high | low | servo on: 0 to 50 uA of DC and slow photocurrent taken off IN, OUT at REF within 2 mV at dark, a 2 us pulse drooping at most 0.17% |
+| either | high | powered down: IBIAS shunted to VSS, gate lines at their rails, OUT and REF at VSS, 23 nA at tt |
 
 ## Files
 
 | folder | contents |
 | --- | --- |
-| spice/ | one block a file: amita_amp, amita_fb, amita_bias, amita_replica, and the top amita |
+| spice/ | one block a file: amita_amp, amita_fb, amita_bias, amita_replica, amita_servo, and the top amita |
 | layout/ | one klayout.db script a block, the assembled macro (amita.py), and their shared drawing helpers |
 | bench/ | plain ngspice decks, one a bench, the photodiode bench model, the headroom command and the crossing corners |
 | amita/ | the sizing tool (pole-zero fitter, doublet table, nested current search), the model bench, the finger map of extracted blocks, and the offset, input range and curve scripts |
@@ -112,11 +145,12 @@ While designing, one bench at one corner is run with `signoff sim signoff/amita.
 | tests/ | unit tests of the sizing tool, the model fits, the finger map and the offset and input range scripts, their cases, and the planted faults |
 | doc/ | the design description, the datasheet and its curves, the port note, the design review table, the design failures and the layout pictures |
 
-The benches share bench/fixture.spice. It feeds the circuit from {vdd}, drives IBIAS from 10 uA with 10 MOhm in parallel and the TRIM pins through 1 kOhm at the held code (the deck parameter `trim`, 4), and loads OUT with `cload` (1 pF) and REF with 1 pF. Every deck drives IN from the photodiode bench model with 1 ns edges, whose capacitance is `cpd` (1 pF). The _loads rows sweep both, and the step bench takes a DC photocurrent `idc` under its step for `make input-range`.
+The benches share bench/fixture.spice. It feeds the circuit from {vdd}, drives IBIAS from 10 uA with 10 MOhm in parallel, the TRIM pins through 1 kOhm at the held code (the deck parameter `trim`, 4) and ALC and PD through 1 kOhm (the parameters `alc` and `pd`, both 0), and loads OUT with `cload` (1 pF) and REF with 1 pF. Every deck drives IN from the photodiode bench model with 1 ns edges, whose capacitance is `cpd` (1 pF). The _loads rows sweep both, and the step, pulse and noise benches take a DC photocurrent `idc` under their signal, for `make input-range` and the servo's rows on 50 uA.
 Each deck that instantiates the top cell includes bench/blocks.spice, the schematics of amita and its blocks, and signoff replaces the blocks that a configuration lists, so that the same deck runs the drawn blocks in every configuration.
 The startup deck ramps the supply, the bench current and the TRIM2 drive itself.
-The openloop and loop benches wire the four blocks themselves so that they can open the loop. The openloop bench closes it at DC through a 1 MH inductor, and the loop bench inserts its injection sources between amita_fb and the amplifier's input.
-The headroom bench is a command (bench/headroom.sh) that runs bench/headroom.spice on signoff's netlist of the four extracted blocks. The extraction has one device a finger under new names, so amita.extracted first expands every device that the deck names into its fingers. It takes two operating points, dark and at the held top of a 10 uA pulse.
+The servo's benches set ALC high in the deck: servo (its loop gain from the transimpedance below 100 kHz, the unity-gain frequency and the flicker rejection), droop, recovery (ambient steps of 0 to 50 uA and back over 10 ms) and offset (an operating point, which is the integrator's settled state). The modes bench measures the supply current at dark with ALC low, with ALC high and with PD high, each from its own operating point, and the wake bench lets PD fall at 2 us.
+The openloop and loop benches wire the five blocks themselves so that they can open the loop. The openloop bench closes it at DC through a 1 MH inductor, and the loop bench inserts its injection sources between amita_fb and the amplifier's input.
+The headroom bench is a command (bench/headroom.sh) that runs bench/headroom.spice on signoff's netlist of the five extracted blocks. The extraction has one device a finger under new names, so amita.extracted first expands every device that the deck names into its fingers. It takes two operating points, dark and at the held top of a 10 uA pulse.
 The model bench is a command (python3 -m amita.model) that fits model/amita.va to the blocks at each corner, runs it in the same loop and load as the transistors, and prints the bandwidth error and the model's 0.1% settling. The psrr and dark benches have no rows and are run by `make curves` and `make offset`.
 
-There is no logic block in AMITA. The TRIM pins are static and drive three inverters in the bias block, so the project has no logic bench and no OpenROAD flow.
+There is no logic block in AMITA. The TRIM, ALC and PD pins are static and drive inverters and one NOR gate in the bias block, so the project has no logic bench and no OpenROAD flow.

@@ -96,7 +96,7 @@ TRIM2 to TRIM0 switch 0 to 7 units of a 4 uA leg from the bias block into N2.
 The legs are short (0.2 um) PMOS sources, so their output conductance loads N2 and raises P22, while the stage 3 zero, a ratio of transconductances over C3, stays. A long-channel leg only added current, which moves P22 and its zero together.
 Each code costs about 0.2 dB of DC gain.
 
-`make trim` runs the step bench at every code at tt and slow, on the four extracted blocks with mismatch off (build/trim/trim.log, commit 3e6f54e). A tail is the output's error against its own final level, in % of the step and positive beyond it, 30 ns and 100 ns after the edge's 50% point.
+`make trim` runs the step bench at every code at tt and slow, on the four extracted blocks with mismatch off (build/trim/trim.log, commit 3e6f54e). It was not run again after the servo was added and Cf grew by 1%. A tail is the output's error against its own final level, in % of the step and positive beyond it, 30 ns and 100 ns after the edge's 50% point.
 
 | code | tt, 30 ns rise | tt, 100 ns rise | tt, 30 ns fall | tt, 100 ns fall | slow, 30 ns rise | slow, 100 ns rise | slow, 30 ns fall | slow, 100 ns fall |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -122,22 +122,74 @@ VB1, VB3 and the trim line VB2 each go through an rppd of about 310 kOhm into a 
 
 The replica is one input unit, diode-connected and fed by a copy of M3L, so REF sits where IN settles (0.408 V against 0.406 V at tt). REF carries 10 pF of cap_cmim, which holds the diode's kT/C noise low.
 
-Rf is an rppd 1 um wide and 38.5 um long (9.96 kOhm of transimpedance at tt). Cf is a cap_cmim of 11.075 um square. Cf was tuned as an 11.1 um square on the extracted core, whose own wiring puts 2.11 fF between IN and OUT. The drawn network adds 0.72 fF and the macro's top-level wiring 0.10 fF more (2.93 fF in the macro's extraction), so Cf's side was shortened by the 0.4% of capacitance that these 0.82 fF are. The bandwidth at slow is then 61.50 MHz with the four blocks extracted, as it was before the drawing (61.51 MHz), and 61.35 MHz in the macro with its top-level wiring.
+Rf is an rppd 1 um wide and 38.5 um long (9.96 kOhm of transimpedance at tt). Cf is a cap_cmim of 11.13 um square. Cf was first tuned as an 11.1 um square on the extracted core, whose own wiring puts 2.11 fF between IN and OUT, then shortened to 11.075 um for the 0.82 fF that the drawn network and the top-level wiring add. The servo, present but off with ALC low, then raised the peaking at slow_lowrc from 0.87 to 0.905 dB with the blocks extracted (7 fF on IN and 2.3 fF on OUT in its extraction, the first of them mostly MS's drain), so Cf grew by 1% to 11.13 um. In the CI run of commit 672eb3b the bandwidth at slow is then 60.87 MHz with the five blocks extracted and 60.71 MHz in the macro with its top-level wiring, and the peaking at slow_lowrc 0.883 dB.
+
+## Ambient-light servo and power-down
+
+With ALC high the servo (amita_servo) sources the DC photocurrent into IN, so OUT rests at REF whatever the ambient light, and the output stage keeps the room it has in the dark. Pulses of the curtain's own light (1 to 10 us) pass, because the servo's loop crosses unity near 1 kHz. With ALC low the servo draws no current and the front end is DC-coupled as before. PD high powers the whole IP down.
+
+The servo is a transconductance integrator that drives a regulated PMOS source into IN, against a standing sink at IN:
+
+| part | devices | what it does |
+| --- | --- | --- |
+| prefilter | RO and RR (1.2 MOhm of rhigh each, eight pieces), CD (2.4 pF across) | about 6 us between OUT and REF and the integrator, so a 2 us pulse reaches the integrator at a tenth of its height |
+| integrator | MO1/MO2 and MR1/MR2 (self-cascoded NMOS pair), ML1 and ML2 (PMOS mirror), CIA and CIB (10 pF to VDD) | compares the filtered OUT and REF at about 1.5 nA a side and integrates onto VI |
+| slew boost | MB1 to MB4 (two offset pairs, one unit against eight), MD, MDC, MDN, MTX | sets the integrator's tail: 2/9 of the pairs' current at rest, all of it once OUT and REF part by more than about n UT ln 8 (75 mV at 27 C) |
+| PTAT reference | MW1 to MW5 (five half units of the bias diode), MPR and MPT (4:1 Widlar pair), RW (230 kOhm rppd), MNT | a weak-inversion Widlar current near 0.18 uA, whose NMOS line VNT sets every servo tail, so the integrator's gm holds over temperature |
+| regulated source | RS (6.5 kOhm rppd), MS (own well on S), MQ, MQR, MTQ, MP1, MPC, MNG, MCB, MNC, CG (accumulation, on G), CP | a folded regulation amplifier holds S about 0.15 V above VI, so the current into IN is (VDD - S) / RS and the servo's transconductance is 1/RS at every ambient level |
+| standing sink | MK (1.55 uA in strong inversion), MKD, MPK, CK (6 pF on its gate line), MKS | takes current out of IN, so that offsets of either sign can be taken out |
+| off state | SI, SG, MKS, SO | with EN low VI and G go to VDD and the sink's switch opens; SO pulls OUT to VSS in power-down |
+
+The loop's unity-gain frequency is gm_int Rf / (2 pi C_int RS), set by the integrator's tail, the 10 pF and RS, with RS and Rf both rppd, so their ratio holds over the corners. The PTAT tail keeps gm_int from falling with temperature, and the regulation keeps the source's transconductance from moving fourfold between dark (where MS runs at 1.55 uA, gm RS about 0.3) and 50 uA. The regulation loop must stay a few times faster than the servo's crossover, while its own input noise reaches IN as v_n / RS within its bandwidth, so its bandwidth (about 4 kHz at dark, rising with the ambient current) is a trade against noise (see the design failures).
+
+Every servo current comes from VNS, the bias block's IBIAS diode line, which the bias block switches through to the servo only while EN (ALC high and PD low) is high, and grounds otherwise. The bias block also holds the mode logic. With PD high it shunts IBIAS to VSS, pulls the PMOS gate-line nodes G1, G3 and G2 to VDD, so that VB1, VB3 and VB2 follow through their filters, and pulls REF to VSS. The servo's SO pulls OUT to VSS.
+
+The lv NMOS sets three constraints at these currents. Its long-channel Early voltage is about 3 V in weak inversion, so the integrator's pair is self-cascoded. At 125 C a PMOS drain leaks about 57 pA per um of width into its well, so the integrator's devices are narrow and the mirror's diode and output leak alike. And a long PMOS at 0.38 V of Vsg draws about 0.2 pA/um2 of gate current, so the mirror runs at a lower Vsg.
+
+The servo's figures in the CI run of commit 672eb3b (clean clone, `.ci/run`), every block extracted, ALC high unless said otherwise:
+
+| figure | tt | slow | slow_cold | fast | slow_lowrc |
+| --- | --- | --- | --- | --- | --- |
+| loop unity-gain frequency at dark, kHz | 0.95 | 1.03 | 0.61 | 1.22 | 1.18 |
+| loop unity-gain frequency with 50 uA, kHz | 0.99 | 1.02 | 0.60 | 1.26 | 1.37 |
+| rejection of 100 Hz flicker at dark, dB | 19.8 | 20.7 | 15.9 | 22.0 | 22.0 |
+| droop of a 2 us, 10 uA pulse, % | 0.12 | 0.15 | 0.08 | 0.09 | 0.17 |
+| recovery from a 0 to 50 uA ambient step to 1 mV, ms | 0.61 | 0.65 | 1.04 | 0.26 | 0.46 |
+| input noise at dark, nA | 20.25 | 20.89 | 16.18 | 18.59 | 25.22 |
+| input noise with 50 uA cancelled, nA | 23.69 | 24.13 | 18.48 | 22.53 | 29.32 |
+| 1% settling of a 10 uA step on 50 uA, ns | 13.7 | 20.9 | 16.8 | 13.8 | 16.0 |
+
+The unity-gain frequency runs from 0.60 to 1.37 kHz over the corners and from dark to 50 uA, inside the plan's window of 0.5 to 1.6 kHz. The slowest corner is slow_cold, where the Widlar current falls short of a true PTAT law (its logarithm shrinks as the current grows) and the integrator's tail with it. The servo's phase margin, read from the transimpedance below 100 kHz, is 65 to 78 degrees in the same run (servo bench), and the transimpedance peaks 1.3 to 2.5 dB above its flat band near 2 to 3 kHz, where the regulation loop's pole adds its lag.
+
+Over 20 mismatch samples at tt the residual offset at dark runs from -1.46 mV (sample 11) to +0.51 mV, against 2 mV. Without mismatch it is -0.18 mV at tt and -0.43 to +0.15 mV over the corners at dark, and with 50 uA it rises to 2.5 mV at slow, where the integrator's output sits low in its range and its gain falls (scratch decks of the schematic). The servo draws 2.2 uA more at tt with ALC high, and in power-down the IP draws 23 nA at tt and 0.33 uA at slow and slow_lowrc. The output settles within 5 mV 5.4 to 8.6 us after PD falls.
+
+With ALC low the servo adds 7.0 fF to IN and 2.3 fF to OUT in its own extraction, and in the macro IN carries 26 fF to VSS and OUT 24 fF to VSS, against 23 and 19 fF before the servo. MS, sized to carry 55 uA, leaks 2.9 nA into IN at slow with its gate at VDD (0.05 nA at tt, 18 nA at ff, 1.08 V and 125 C), against the plan's budget of 1 nA at 125 C (scratch deck of the extracted servo). That is 29 uV on OUT, beside the photodiode's own 0.3 uA of dark current at 125 C, so the budget is left missed and noted here.
+
+The noise with ALC high at dark misses the specification's 25 nA at slow_lowrc by 0.22 nA and stands in signoff/pending. The standing current's shot noise in MS and the sink alone adds about 7 nA to the 23.7 nA of the front end with the servo off there, and the design failures give the three attempts and this analysis.
 
 ## Headroom and crossings
 
 The headroom bench takes two operating points, dark and at the held top of a 10 uA pulse, and prints the least saturation margin over the amplifying devices and current sources of the core and the bias block. Diode-connected devices, the trim switches and the TRIM inverters are left out. The blocks are extracted, one device a finger under new names, so amita.extracted first expands each device that the deck names into its fingers, matched by model, gate, drain and source nets and length. It also prints M1N's current at the top of the pulse (88 uA at slow_cold, 130 uA at slow_lowrc).
 
-`make crossings` runs the openloop, loop, ac, step, headroom, startup and noise benches at the crossings, on the four extracted blocks with mismatch off (build/crossings/crossings.log, commit 3e6f54e). fast_hot_low is ff at 1.08 V and 125 C with typical passives, and fast_highrc is ff at 1.32 V and -40 C with worst-case passives, both defined in bench/crossings.toml.
+`make crossings` runs the openloop, loop, ac, step, headroom, startup, noise, offset, servo and wake benches at the crossings, on the five extracted blocks with mismatch off (build/crossings/crossings.log, commit 672eb3b). fast_hot_low is ff at 1.08 V and 125 C with typical passives, and fast_highrc is ff at 1.32 V and -40 C with worst-case passives, both defined in bench/crossings.toml.
 
 | crossing | bandwidth, MHz | peaking, dB | noise, nA | gain, dB | phase, deg | margin, deg | settling, ns | start-up, us | headroom, mV |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 73.3 | 0.06 | 14.1 | 68.6 | -89.4 to -83.5 | 71.7 | 16.6 | 8.4 | 209.8 |
-| fast_hot_low | 72.5 | 0.55 | 22.0 | 61.2 | -87.4 to -76.8 | 63.3 | 16.5 | 7.4 | 50.2 |
-| fast_highrc | 87.1 | 0.00 | 14.3 | 71.5 | -96.7 to -86.9 | 65.2 | 10.9 | 8.1 | 205.4 |
-| slow_lowrc | 80.5 | 0.87 | 23.5 | 61.4 | -87.2 to -78.6 | 58.9 | 15.7 | 6.4 | 110.2 |
+| slow_cold | 72.6 | 0.06 | 14.1 | 68.6 | -89.5 to -83.6 | 71.7 | 16.8 | 8.4 | 209.8 |
+| fast_hot_low | 71.8 | 0.55 | 22.2 | 61.2 | -87.4 to -76.9 | 63.2 | 16.7 | 7.4 | 49.9 |
+| fast_highrc | 86.2 | 0.00 | 14.4 | 71.5 | -96.8 to -87.0 | 65.3 | 11.0 | 8.1 | 205.4 |
+| slow_lowrc | 79.6 | 0.88 | 23.7 | 61.4 | -87.2 to -78.7 | 58.9 | 15.9 | 6.4 | 110.2 |
 
-Every locked row holds at every crossing, and of the project's own rows the headroom misses at fast_hot_low. There IN rests at 0.31 V, and M1N sits 50 mV inside saturation in the dark and M2 56 mV at the top of the pulse. The case stands in signoff/pending. Its four attempts, and the operating points that show why more width cannot close it with one input unit, are in the design failures. The margin rows that miss at the locked corners miss at the crossings too, and the open-loop gain margin also misses at fast_hot_low (61.2 dB against 63).
+The servo's benches at the same crossings, ALC high:
+
+| crossing | noise at dark, nA | noise with 50 uA, nA | settling on 50 uA, ns | offset at dark, mV | unity-gain frequency, dark / 50 uA, kHz | settling after PD, ALC low, us |
+| --- | --- | --- | --- | --- | --- | --- |
+| slow_cold | 16.2 | 18.5 | 16.8 | -0.42 | 0.61 / 0.60 | 8.0 |
+| fast_hot_low | 23.7 | 28.1 | 16.7 | 0.32 | 0.97 / 2.65 | 7.0 |
+| fast_highrc | 16.4 | 19.1 | 11.0 | -0.23 | 0.91 / 0.92 | 7.8 |
+| slow_lowrc | 25.2 | 29.3 | 16.0 | 0.13 | 1.18 / 1.37 | 6.0 |
+
+Every locked row holds at every crossing. Of the project's own rows, the headroom misses at fast_hot_low, where IN rests at 0.31 V and M1N sits 50 mV inside saturation in the dark and M2 56 mV at the top of the pulse. The case stands in signoff/pending, and its four attempts, with the operating points that show why more width cannot close it with one input unit, are in the design failures. The margin rows that miss at the locked corners miss at the crossings too, and the open-loop gain margin also misses at fast_hot_low (61.2 dB against 63). With 50 uA at fast_hot_low the servo's loop crosses unity at 2.65 kHz, above the plan's window, with 56 degrees of phase margin and 3.7 dB of peaking below 100 kHz. That printed row stands in signoff/pending, and every gated servo row that the crossings run holds there.
 
 ## The model
 
@@ -159,7 +211,7 @@ The model bench (amita/model.py, a command bench in signoff/amita.toml) fits the
 
 The fitter of the sizing tool gives the starting poles and zeros, and scipy's least_squares (its Levenberg-Marquardt method) fits the form above for a1 to zrhp. It replaced a small Levenberg-Marquardt loop of the project's own, and on the same netlists (the core extracted) every printed figure of the model bench stayed the same to its five digits at all five corners (`signoff sim` of the model bench before and after). cin and cm come from Y = s (cin + cm (1 - H)), and the noise terms from a least-squares fit of OUT's density with every term kept at or above zero. The bench then runs the transistors' closed loop (the top cell) and the model in the same fixture and load, and prints the two bandwidths, bw_error_pct and, on the model, settle_0p1_ns: the last exit from 0.1% of a 10 uA step over a 2 us record. The model's figures end in _model and the transistors' in _extracted.
 
-Fitted parameters in `signoff run signoff/amita.toml` on commit 3e6f54e, with the four blocks extracted:
+Fitted parameters in `signoff run signoff/amita.toml` on commit 3e6f54e, with the four blocks extracted, before the servo was added (not tabulated again since):
 
 | corner | a1 | a2 | a3 | DC gain, dB | p33, kHz | p22, MHz | p11, MHz | pfd, MHz | zrhp, GHz | cin, fF | cm, fF | Rf, kOhm | Cf, fF | worst fit error, % |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -196,20 +248,23 @@ The core (layout/amita_amp.py) places its 36 input units (1 M3, 7 MF, 28 M1F) in
 
 The feedback network (layout/amita_fb.py) is one upright rppd body with Cf beside its middle. IN leaves at the foot of Rf on Metal5 and OUT at its head on TopMetal1, so the two never run side by side.
 
-The bias block (layout/amita_bias.py) has the NMOS mirror (MN0, MN1, MN3, MN2) as one common-centroid array of 21 units with a dummy at each end, beside MT's two input units and the TRIM inverters. MN0 and MN2 are exactly centred, and MN1 and MN3 sit a seventh of a pitch off, since three of the devices have odd counts. The PMOS diodes MP3 and MP1 have a row of their own. The seven trim units stand in one row with MP2 at their centre and their switches beside them. The three gate-line rppd lie along the block above the rows and their cap_cmim stand in a row above them.
+The bias block (layout/amita_bias.py) has the NMOS mirror (MN0, MN1, MN3, MN2) as one common-centroid array of 21 units with a dummy at each end, beside MT's two input units and the TRIM inverters. MN0 and MN2 are exactly centred, and MN1 and MN3 sit a seventh of a pitch off, since three of the devices have odd counts. The PMOS diodes MP3 and MP1 have a row of their own. The seven trim units stand in one row with MP2 at their centre and their switches beside them. The three gate-line rppd lie along the block above the rows and their cap_cmim stand in a row above them. The mode logic and the power-down switches (17 minimum-length devices) stand in two rows of their own right of the trim row, under the resistors, with a small spine of their own whose nets cross over the trim row on Metal4.
 
 The replica (layout/amita_replica.py) draws MR as one input unit between two dummies on the block's bottom edge, MRL as six units like M3L, and its 10 pF as two plates of 81 by 40.5 um, since one MIM may not exceed 5625 um2.
 
-The macro (layout/amita.py) copies the four blocks from their GDS and joins their port columns on a bus of Metal4 lines under the core, one line a net, each column reaching its line straight up or down on Metal3. The bias block lies under the bus, mirrored so that its columns face it, and the replica stands right of the core with its unit at the height of the core's input row. The feedback network stands left of the core with the foot of Rf level with the core's IN column, so IN runs 8 um on Metal4, while OUT runs from the head of Rf across and down the core's output column. IN and OUT are labelled at Rf's two ends, 39 um apart.
+The servo (layout/amita_servo.py) stacks its resistors at the bottom (RW, the two prefilter chains drawn alike side by side, and RS), then rows of NMOS and PMOS units with the IN and OUT devices (MK, SO, MS) nearest the spine, the integrator's long pair MO1 and MR1 one above the other with their sources joined, and the regulation amplifier with CG and CP each in an n-well of its own. MS is one four-finger PCell in its own well on S, so its drains are shared and IN's junction stays small. The offset pairs and the Widlar pair are common-centroid arrays with end dummies. The three cap_cmim (CIA, CIB and CD) lie over the upper rows, clear of IN and OUT.
 
-Each drawn block has a configuration of its own with its locked row, run with the block extracted in the full loop and the other blocks as schematics (commit 3e6f54e):
+The macro (layout/amita.py) copies the five blocks from their GDS and joins their port columns on a bus of Metal4 lines under the core, one line a net, each column reaching its line straight up or down on Metal3. The bias block lies under the bus, mirrored so that its columns face it, and the replica stands right of the core with its unit at the height of the core's input row. The feedback network stands left of the core with the foot of Rf level with the core's IN column, so IN runs 8 um on Metal4, while OUT runs from the head of Rf across and down the core's output column. IN and OUT are labelled at Rf's two ends, 39 um apart. The servo stands left of the feedback network, mirrored so that its port columns face it, and clear of the bias block's columns below the bus. Its IN column meets the line from Rf's foot, which runs on to it (41 um of Metal4 in all), and its OUT column runs down to a Metal4 line of its own at 2.5 um, which joins the core's output column low, 12 um from the IN line.
+
+Each drawn block has a configuration of its own with its locked row, run with the block extracted in the full loop and the other blocks as schematics (clean-clone CI run of commit 672eb3b):
 
 | configuration | DRC | LVS | locked row, tt / slow / fast | area, um2 | wiring, fF |
 | --- | --- | --- | --- | --- | --- |
-| amita_amp | no violation | 11 devices, 7 ports | bandwidth 87.7 / 61.7 / 121.4 MHz | 8676 | 213 |
-| amita_fb | no violation | 2 devices, 3 ports | bandwidth 89.9 / 63.3 / 124.6 MHz | 680 | 15 |
-| amita_bias | no violation | 30 devices, 10 ports | start-up 7.1 / 9.0 / 5.7 us | 23555 | 528 |
-| amita_replica | no violation | 4 devices, 4 ports | noise 18.3 / 19.2 / 16.3 nA | 8490 | 41 |
-| amita_macro | no violation | 47 devices, 9 ports | bandwidth 87.0 / 61.4 / 120.4 MHz | 49442 | 879 |
+| amita_amp | no violation | 11 devices, 7 ports | bandwidth 87.0 / 61.2 / 120.6 MHz | 8676 | 213 |
+| amita_fb | no violation | 2 devices, 3 ports | bandwidth 89.2 / 62.7 / 123.7 MHz | 682 | 15 |
+| amita_bias | no violation | 47 devices, 14 ports | start-up 7.1 / 9.0 / 5.7 us | 23775 | 707 |
+| amita_replica | no violation | 4 devices, 4 ports | noise 18.4 / 19.3 / 16.3 nA | 8490 | 41 |
+| amita_servo | no violation | 64 devices, 8 ports | bandwidth 89.2 / 62.7 / 123.7 MHz | 17715 | 1404 |
+| amita_macro | no violation | 128 devices, 11 ports | bandwidth 86.2 / 60.7 / 119.2 MHz | 88387 | 2501 |
 
-In the macro's extraction IN carries 23 fF to VSS and OUT 19 fF to VSS and 11 fF to VDD, against 19, 12 and 11 fF in the core's own.
+In the macro's extraction IN carries 26 fF to VSS and 3.4 fF to OUT, and OUT 24 fF to VSS and 11 fF to VDD, against 19, 12 and 11 fF in the core's own. Most of the servo's 1404 fF of wiring is the extractor's share of the long devices' gate area to bulk and coupling under the capacitor plates, none of it on IN or OUT. The macro's bounding box grew from 49,442 to 88,387 um2, because the servo stands beside the feedback network, where IN and OUT stay short, and leaves the space under it empty.

@@ -238,3 +238,8 @@ The scratch deck integrates 20 points a decade and reads about 0.8 nA under the 
 
 RS at 6.5 kOhm brought the noise with 50 uA cancelled from 30.58 to 29.3 nA, within its own row, and the sink's bound of 1.4 uA (three sigma of the dark offset) sets the standing current whose shot noise remains.
 The shot noise of a source at a few microamperes falls below 2qI only with a degeneration drop well above n UT, which 1.75 uA across 6.5 kOhm (11 mV) does not give. A larger RS would take the room MS needs at 55 uA and slow_cold, where G already sits at 0.12 V.
+
+## The servo's prefilter carried the open loop's swing into the model's REF
+
+With the servo present, the model bench's block deck measured REF's noise with the amplifier open and its OUT swinging about 2,000 times IN, and the servo's prefilter (2.4 MOhm and 2.4 pF between OUT and REF) carried that swing into REF. The fitted REF noise rose, and the model's input noise read 47.7 nA at fast against the transistors' 16.5 nA (CI run of commit 672eb3b, where no row gates it).
+In the block deck the servo's REF pin now sits on a node joined to REF at DC through 1 MH and held at AC ground, and the model's noise is 17.4 nA against 16.5 nA at fast again (`signoff sim` of the model bench).
