@@ -178,9 +178,9 @@ Rows 29 to 36 are failing cases met while the servo and power-down were designed
      - An RC prefilter of about 6 us ahead of the integrator, so a 2 us pulse reaches the integrator at a tenth of its height. The boost then acts on the filtered difference.
      - alc_droop row
    * - 33
-     - The regulation loop holds S at VI plus a shift, so its own input noise reaches IN as v_n / RS within its bandwidth. With small devices and 800 um2 of capacitance on G the input noise at dark is 27 nA at tt.
+     - The regulation loop holds S at VI plus a shift, so its own input noise reaches IN as v_n / RS within its bandwidth. With small devices and 400 um2 of capacitance on G the input noise at dark is 27 nA at tt.
      - misses the noise row with ALC high
-     - Large regulation devices, a filtered cascode line and about 2,700 um2 of accumulation capacitance on G, and RS raised to 6.5 kOhm. More capacitance costs the servo's phase margin.
+     - Large regulation devices, a filtered cascode line, 900 um2 of accumulation capacitance on G (about 2.7 pF), and RS raised to 6.5 kOhm. More capacitance costs the servo's phase margin.
      - alc_noise and alc_noise_ambient rows, pending at slow_lowrc
    * - 34
      - The prefilter's 1.2 MOhm as one rhigh piece puts about 18 fF on OUT in the kit's model, and with the servo's other devices the peaking at slow_lowrc rises from 0.87 to 0.905 dB.

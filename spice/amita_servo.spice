@@ -23,7 +23,7 @@ XMNT VNT VNT VSS VSS sg13_lv_nmos w=20u l=20u ng=4     ; PTAT line, long like ev
 * standing sink at IN
 XMPK KD  W1  VDD VDD sg13_lv_pmos w=16u l=1u ng=4      ; 0.39 uA, a quarter of the sink
 XMKD KD  KD  VSS VSS sg13_lv_nmos w=0.5u l=16u         ; strong inversion, so the sink's gm is low
-XCK  VSS KD  VSS VSS sg13_lv_nmos w=20u l=20u ng=2     ; about 6 pF, filters the reference chain's noise
+XCK  VSS KD  VSS VSS sg13_lv_nmos w=20u l=20u ng=2     ; about 4.4 pF, filters the reference chain's noise
 XMK  IN  KD  K   VSS sg13_lv_nmos w=2u l=16u           ; 1.55 uA, above 3 sigma of the dark offset at every corner
 XMKS K   EN  VSS VSS sg13_lv_nmos w=2u l=0.13u         ; stacked switch, keeps the leakage off IN
 

@@ -26,7 +26,7 @@ With ALC high, an ambient-light servo takes the DC photocurrent off IN so that O
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 672eb3b, at trim code 4. All five blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop, with ALC and PD low unless the row says otherwise. That configuration ends SIGNOFF OPEN, with six of the project's own rows in signoff/pending (five margin rows and the noise with the servo on at slow_lowrc), and the six configurations of the drawn blocks and the macro end SIGNOFF PASS. The open-loop gain rows are on the same netlist, since the extraction adds capacitance only. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from the clean-clone `.ci/run` of commit f076285, at trim code 4. All five blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop, with ALC and PD low unless the row says otherwise. That configuration ends SIGNOFF OPEN, with six of the project's own rows in signoff/pending (five margin rows and the noise with the servo on at slow_lowrc), and the six configurations of the drawn blocks and the macro end SIGNOFF PASS. The open-loop gain rows are on the same netlist, since the extraction adds capacitance only. Limits are the specification's, except the rows marked as the project's own.
 
 | row | limit | tt | worst | worst at | status |
 | --- | --- | --- | --- | --- | --- |
@@ -43,8 +43,8 @@ The figures below come from the clean-clone `.ci/run` of commit 672eb3b, at trim
 | settling over 20 mismatch samples | at most 30 ns | | 17.6 | tt sample 14 | met |
 | open-loop gain over 20 mismatch samples | at least 60 dB | | 65.8 | tt sample 16 | met |
 | open-loop gain at slow_cold (stretch) | at least 66 dB | | 68.6 | slow_cold | met |
-| model bandwidth against transistors | at most 10% | 1.33 | 1.38 | slow | met |
-| settling to 0.1% on the model (stretch) | at most 100 ns | 21.7 | 32.5 | slow | met |
+| model bandwidth against transistors | at most 10% | 1.31 | 1.38 | slow | met |
+| settling to 0.1% on the model (stretch) | at most 100 ns | 21.7 | 32.6 | slow | met |
 | headroom, dark and at the top of a 10 uA pulse (own row) | at least 100 mV | 177.5 | 104.6 | slow | met |
 | order reduction, open-loop phase 3 to 300 MHz (own rows) | -105 to -75 deg | -89.6 to -85.4 | -99.2 and -76.6 | fast and slow | met |
 | bandwidth margin (own row) | at least 66 MHz | 86.5 | 60.9 | slow | not met, pending |
@@ -110,7 +110,7 @@ make offset      # output offset at dark over 30 mismatch samples at tt
 make input-range # step bench over 0 to 30 uA of DC photocurrent at every corner
 ```
 
-`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout or OpenVAF is missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit 672eb3b with an empty HOME took 12 min 50 s on 8 cores.
+`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout or OpenVAF is missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit f076285 with an empty HOME took 14 min 24 s on 8 cores.
 While designing, one bench at one corner is run with `signoff sim signoff/amita.toml BENCH --corner tt`.
 
 ## Ports

@@ -41,7 +41,7 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives),
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run (`.ci/run`) of commit 672eb3b, unless a section names another run. signoff/amita.toml runs every bench on the five drawn blocks, each extracted, in the full loop, with ALC and PD low unless a row says otherwise. signoff calls that netlist "configured". The top-level wiring between the blocks is extracted only in signoff/amita_macro.toml (see Area and layout). The headroom row probes the extracted blocks finger by finger, and the model rows compare the Verilog-A model with the same extracted loop. Limits are the specification's, except the rows marked as the project's own.
+Every figure below comes from the clean-clone CI run (`.ci/run`) of commit f076285, unless a section names another run. The make targets outside CI ran on commit 672eb3b, whose circuits, layouts and benches are those of f076285. signoff/amita.toml runs every bench on the five drawn blocks, each extracted, in the full loop, with ALC and PD low unless a row says otherwise. signoff calls that netlist "configured". The top-level wiring between the blocks is extracted only in signoff/amita_macro.toml (see Area and layout). The headroom row probes the extracted blocks finger by finger, and the model rows compare the Verilog-A model with the same extracted loop. Limits are the specification's, except the rows marked as the project's own.
 
 | row | limit | tt | slow | slow_cold | fast | slow_lowrc |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -55,8 +55,8 @@ Every figure below comes from the clean-clone CI run (`.ci/run`) of commit 672eb
 | phase margin, deg | at least 45 | 61.7 | 69.1 | 71.7 | 53.5 | 58.9 |
 | start-up, us | at most 20 | 7.2 | 9.0 | 8.4 | 5.7 | 6.4 |
 | function from IBIAS, dBOhm | 77 to 83 | 79.95 | 80.94 | 80.70 | 78.97 | 79.19 |
-| model bandwidth against the transistors, % | at most 10 | 1.33 | 1.38 | 1.21 | 1.22 | 1.08 |
-| settling to 0.1% on the model, ns (stretch) | at most 100 | 21.7 | 32.5 | 20.1 | 20.0 | 25.8 |
+| model bandwidth against the transistors, % | at most 10 | 1.31 | 1.38 | 1.21 | 1.21 | 1.08 |
+| settling to 0.1% on the model, ns (stretch) | at most 100 | 21.7 | 32.6 | 20.1 | 20.0 | 25.8 |
 | open-loop gain at slow_cold, dB (stretch) | at least 66 | | | 68.6 | | |
 | headroom, mV (own row) | at least 100 | 177.5 | 104.6 | 209.8 | 208.5 | 110.2 |
 | lowest open-loop phase, 3 to 300 MHz, deg (own row) | at least -105 | -89.6 | -87.2 | -89.5 | -99.2 | -87.2 |
@@ -152,7 +152,7 @@ Besides the five margin rows above, three cases are not met and stand in signoff
 
 | case | limit | best figure | status |
 | --- | --- | --- | --- |
-| input noise with ALC high at dark, slow_lowrc | at most 25 nA | 25.22 nA (CI run of commit 672eb3b) | unmet after three recorded attempts |
+| input noise with ALC high at dark, slow_lowrc | at most 25 nA | 25.22 nA (CI run of commit f076285) | unmet after three recorded attempts |
 | headroom at the fast and hot crossing (ff, 1.08 V, 125 C), outside the locked corners | at least 100 mV | 49.9 mV (`make crossings`) | unmet after four recorded attempts, out of reach with one input unit |
 | servo unity-gain frequency with 50 uA at the fast and hot crossing, printed | 0.5 to 1.6 kHz | 2.65 kHz (`make crossings`) | printed, gates nothing |
 
@@ -184,7 +184,7 @@ Transimpedance of OUT against REF below 200 kHz with ALC high, at dark at the fi
 
 ## Area and layout
 
-Each block is drawn by its own script in layout/, and each is clean in DRC and matches its schematic in LVS in its own configuration, where its locked row runs with it extracted in the full loop (the other blocks as schematics). The macro assembles the five blocks and is extracted whole, with its top-level wiring. Figures from the clean-clone CI run of commit 672eb3b:
+Each block is drawn by its own script in layout/, and each is clean in DRC and matches its schematic in LVS in its own configuration, where its locked row runs with it extracted in the full loop (the other blocks as schematics). The macro assembles the five blocks and is extracted whole, with its top-level wiring. Figures from the clean-clone CI run of commit f076285:
 
 | cell | area, um2 | extracted wiring, fF | LVS | locked row, worst corner |
 | --- | --- | --- | --- | --- |
@@ -205,4 +205,4 @@ The core alone:
 
 ## Model
 
-model/amita.va is a Verilog-A model for OpenVAF with the three stages, the fast feed, the feedback network, the input noise and REF, for the DC-coupled front end with ALC low. The servo is not modelled. The model bench fits it to the extracted blocks at each corner, and its closed-loop bandwidth agrees with the transistors' within 1.4% at every corner (table above). The fitted parameters and the model's equations are in the design description.
+model/amita.va is a Verilog-A model for OpenVAF with the three stages, the fast feed, the feedback network, the input noise and REF, for the DC-coupled front end with ALC low. The servo is not modelled. The model bench fits it to the extracted blocks at each corner, and its closed-loop bandwidth agrees with the transistors' within 1.4% at every corner (table above). The model's input noise agrees within 9% at every corner in the same run. The fitted parameters and the model's equations are in the design description.

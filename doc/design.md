@@ -122,7 +122,7 @@ VB1, VB3 and the trim line VB2 each go through an rppd of about 310 kOhm into a 
 
 The replica is one input unit, diode-connected and fed by a copy of M3L, so REF sits where IN settles (0.408 V against 0.406 V at tt). REF carries 10 pF of cap_cmim, which holds the diode's kT/C noise low.
 
-Rf is an rppd 1 um wide and 38.5 um long (9.96 kOhm of transimpedance at tt). Cf is a cap_cmim of 11.13 um square. Cf was first tuned as an 11.1 um square on the extracted core, whose own wiring puts 2.11 fF between IN and OUT, then shortened to 11.075 um for the 0.82 fF that the drawn network and the top-level wiring add. The servo, present but off with ALC low, then raised the peaking at slow_lowrc from 0.87 to 0.905 dB with the blocks extracted (7 fF on IN and 2.3 fF on OUT in its extraction, the first of them mostly MS's drain), so Cf grew by 1% to 11.13 um. In the CI run of commit 672eb3b the bandwidth at slow is then 60.87 MHz with the five blocks extracted and 60.71 MHz in the macro with its top-level wiring, and the peaking at slow_lowrc 0.883 dB.
+Rf is an rppd 1 um wide and 38.5 um long (9.96 kOhm of transimpedance at tt). Cf is a cap_cmim of 11.13 um square. Cf was first tuned as an 11.1 um square on the extracted core, whose own wiring puts 2.11 fF between IN and OUT, then shortened to 11.075 um for the 0.82 fF that the drawn network and the top-level wiring add. The servo, present but off with ALC low, then raised the peaking at slow_lowrc from 0.87 to 0.905 dB with the blocks extracted (7 fF on IN and 2.3 fF on OUT in its extraction, the first of them mostly MS's drain), so Cf grew by 1% to 11.13 um. In the CI run of commit f076285 the bandwidth at slow is then 60.87 MHz with the five blocks extracted and 60.71 MHz in the macro with its top-level wiring, and the peaking at slow_lowrc 0.883 dB.
 
 ## Ambient-light servo and power-down
 
@@ -137,7 +137,7 @@ The servo is a transconductance integrator that drives a regulated PMOS source i
 | slew boost | MB1 to MB4 (two offset pairs, one unit against eight), MD, MDC, MDN, MTX | sets the integrator's tail: 2/9 of the pairs' current at rest, all of it once OUT and REF part by more than about n UT ln 8 (75 mV at 27 C) |
 | PTAT reference | MW1 to MW5 (five half units of the bias diode), MPR and MPT (4:1 Widlar pair), RW (230 kOhm rppd), MNT | a weak-inversion Widlar current near 0.18 uA, whose NMOS line VNT sets every servo tail, so the integrator's gm holds over temperature |
 | regulated source | RS (6.5 kOhm rppd), MS (own well on S), MQ, MQR, MTQ, MP1, MPC, MNG, MCB, MNC, CG (accumulation, on G), CP | a folded regulation amplifier holds S about 0.15 V above VI, so the current into IN is (VDD - S) / RS and the servo's transconductance is 1/RS at every ambient level |
-| standing sink | MK (1.55 uA in strong inversion), MKD, MPK, CK (6 pF on its gate line), MKS | takes current out of IN, so that offsets of either sign can be taken out |
+| standing sink | MK (1.55 uA in strong inversion), MKD, MPK, CK (4.4 pF on its gate line), MKS | takes current out of IN, so that offsets of either sign can be taken out |
 | off state | SI, SG, MKS, SO | with EN low VI and G go to VDD and the sink's switch opens; SO pulls OUT to VSS in power-down |
 
 The loop's unity-gain frequency is gm_int Rf / (2 pi C_int RS), set by the integrator's tail, the 10 pF and RS, with RS and Rf both rppd, so their ratio holds over the corners. The PTAT tail keeps gm_int from falling with temperature, and the regulation keeps the source's transconductance from moving fourfold between dark (where MS runs at 1.55 uA, gm RS about 0.3) and 50 uA. The regulation loop must stay a few times faster than the servo's crossover, while its own input noise reaches IN as v_n / RS within its bandwidth, so its bandwidth (about 4 kHz at dark, rising with the ambient current) is a trade against noise (see the design failures).
@@ -146,7 +146,7 @@ Every servo current comes from VNS, the bias block's IBIAS diode line, which the
 
 The lv NMOS sets three constraints at these currents. Its long-channel Early voltage is about 3 V in weak inversion, so the integrator's pair is self-cascoded. At 125 C a PMOS drain leaks about 57 pA per um of width into its well, so the integrator's devices are narrow and the mirror's diode and output leak alike. And a long PMOS at 0.38 V of Vsg draws about 0.2 pA/um2 of gate current, so the mirror runs at a lower Vsg.
 
-The servo's figures in the CI run of commit 672eb3b (clean clone, `.ci/run`), every block extracted, ALC high unless said otherwise:
+The servo's figures in the CI run of commit f076285 (clean clone, `.ci/run`), every block extracted, ALC high unless said otherwise:
 
 | figure | tt | slow | slow_cold | fast | slow_lowrc |
 | --- | --- | --- | --- | --- | --- |
@@ -221,22 +221,22 @@ Fitted parameters in `signoff run signoff/amita.toml` on commit 3e6f54e, with th
 | fast | 10.25 | 11.38 | 29.82 | 71.1 | 271 | 7.99 | 73.7 | 979 | 14.0 | 289 | 37 | 8.89 | 168 | 1.00 |
 | slow_lowrc | 8.46 | 8.40 | 15.32 | 61.4 | 208 | 3.89 | 51.4 | 581 | 8.9 | 258 | 35 | 9.15 | 168 | 0.69 |
 
-At tt the fit lands in another minimum (a3 of 0.37, p22 of 0.31 MHz) that fits the response as well as the physical one. The P22 doublet nearly cancels there (1.52 MHz against 1.49 MHz in the sizing tool's general fit), so the response alone cannot place it, and the fit spends the freedom on a feature near 200 kHz. Started from the physical values of the core-only extraction (a3 of 16.2, p22 of 3.86 MHz) it lands in the same minimum, and holding every stage gain at 1 or more only pins a3 at 1. The bandwidth still agrees within 1.32%, but the noise fit at tt misses OUT's density by up to 48% at single frequencies (about 10% at the other corners), and the model's noise at tt is 19.6 nA against 18.4 nA.
+At tt the fit lands in another minimum (a3 of 0.37, p22 of 0.31 MHz) that fits the response as well as the physical one. The P22 doublet nearly cancels there (1.52 MHz against 1.49 MHz in the sizing tool's general fit), so the response alone cannot place it, and the fit spends the freedom on a feature near 200 kHz. Started from the physical values of the core-only extraction (a3 of 16.2, p22 of 3.86 MHz) it lands in the same minimum, and holding every stage gain at 1 or more only pins a3 at 1. The bandwidth still agrees within 1.32%, but the noise fit at tt misses OUT's density by up to 48% at single frequencies (about 10% at the other corners), and the model's noise at tt is 19.6 nA against 18.4 nA. With the servo present in the CI run of commit f076285 the tt fit lands in the same kind of minimum (a3 of 0.30, p22 of 0.29 MHz, noise fit off by up to 51%), and the bandwidth agrees within 1.31%.
 
 On the core-only extraction, where the tt fit was physical, the white input noise of the paths at tt was 2.5 nV/rtHz for the direct path (M1F), 6.6 nV/rtHz for the fast feed and 12 nV/rtHz for stage 3, close to the budget of the architecture (2.3, 6.7 and 17).
 
-Agreement in the same run:
+Agreement in the clean-clone CI run of commit f076285, with the five blocks extracted and the servo present and off:
 
 | corner | bandwidth, extracted, MHz | bandwidth, model, MHz | error, % | peaking, extracted / model, dB | noise, extracted / model, nA | 0.1% settling on the model, ns |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 87.31 | 86.16 | 1.32 | 0.37 / 0.33 | 18.4 / 19.6 | 21.4 |
-| slow | 61.50 | 60.64 | 1.40 | 0.28 / 0.25 | 19.2 / 19.8 | 31.5 |
-| slow_cold | 73.35 | 72.47 | 1.19 | 0.06 / 0.06 | 14.1 / 14.6 | 20.0 |
-| fast | 120.83 | 119.37 | 1.21 | 0.52 / 0.48 | 16.4 / 17.3 | 19.8 |
-| slow_lowrc | 80.47 | 79.60 | 1.08 | 0.87 / 0.79 | 23.5 / 24.2 | 25.4 |
+| tt | 86.48 | 85.35 | 1.31 | 0.37 / 0.33 | 18.5 / 20.0 | 21.7 |
+| slow | 60.87 | 60.03 | 1.38 | 0.28 / 0.25 | 19.3 / 19.8 | 32.6 |
+| slow_cold | 72.65 | 71.77 | 1.21 | 0.06 / 0.06 | 14.1 / 14.7 | 20.1 |
+| fast | 119.78 | 118.33 | 1.21 | 0.52 / 0.47 | 16.5 / 17.4 | 20.0 |
+| slow_lowrc | 79.60 | 78.74 | 1.08 | 0.88 / 0.79 | 23.7 / 24.4 | 25.8 |
 
 The model runs about 1.2% slow at every corner, and the cause of that steady offset was not isolated. One known approximation is that the open-loop gain is measured with Rf's far end at AC ground, while in the loop that end moves with IN. Its error grows as Rf falls. With Rf at a tenth of its value (the planted fault feedback_resistor_short, Rf drawn ten times as wide) the model runs 22% fast at slow_lowrc, and the model_bandwidth row catches it.
-The slowest 0.1% settling is at slow (31.5 ns), where both doublets sit above their zeros and leave the largest positive residues.
+The slowest 0.1% settling is at slow (32.6 ns), where both doublets sit above their zeros and leave the largest positive residues.
 
 Run with `--schematic` at tt, the fit lands in another minimum too (a3 of 0.1, 2.3% error), because the schematic's response also shows a doublet near 85 kHz, yet the bandwidth still agrees within 1.7%.
 
@@ -256,7 +256,7 @@ The servo (layout/amita_servo.py) stacks its resistors at the bottom (RW, the tw
 
 The macro (layout/amita.py) copies the five blocks from their GDS and joins their port columns on a bus of Metal4 lines under the core, one line a net, each column reaching its line straight up or down on Metal3. The bias block lies under the bus, mirrored so that its columns face it, and the replica stands right of the core with its unit at the height of the core's input row. The feedback network stands left of the core with the foot of Rf level with the core's IN column, so IN runs 8 um on Metal4, while OUT runs from the head of Rf across and down the core's output column. IN and OUT are labelled at Rf's two ends, 39 um apart. The servo stands left of the feedback network, mirrored so that its port columns face it, and clear of the bias block's columns below the bus. Its IN column meets the line from Rf's foot, which runs on to it (41 um of Metal4 in all), and its OUT column runs down to a Metal4 line of its own at 2.5 um, which joins the core's output column low, 12 um from the IN line.
 
-Each drawn block has a configuration of its own with its locked row, run with the block extracted in the full loop and the other blocks as schematics (clean-clone CI run of commit 672eb3b):
+Each drawn block has a configuration of its own with its locked row, run with the block extracted in the full loop and the other blocks as schematics (clean-clone CI run of commit f076285):
 
 | configuration | DRC | LVS | locked row, tt / slow / fast | area, um2 | wiring, fF |
 | --- | --- | --- | --- | --- | --- |

@@ -195,8 +195,8 @@ The integrator's devices are 2 and 3 um wide, and the mirror's diode and output,
 ## The regulation loop's noise reached IN
 
 The regulated source holds S at VI plus a fixed shift, so the regulation amplifier's input noise reaches IN as v_n / RS within the loop's bandwidth, which must stay a few times above the servo's own crossover near 1 kHz.
-The first regulation amplifier, with small devices and 800 um2 of accumulation capacitance on G, gave 27 nA of input noise at dark at tt, against 18.4 nA with the servo off (scratch decks of the schematic).
-Large regulation devices, a filtered cascode line and 2,700 um2 on G brought it to 19.5 nA. More capacitance on G gave little more (24.1 to 24.0 nA at slow_lowrc for 4,800 and 12,500 um2) and cost the servo's phase margin (61 to 51 and 43 degrees).
+The first regulation amplifier, with small devices and 400 um2 of accumulation capacitance on G, gave 27 nA of input noise at dark at tt, against 18.4 nA with the servo off (scratch decks of the schematic).
+Large regulation devices, a filtered cascode line and 900 um2 on G (about 2.7 pF in accumulation) brought it to 19.5 nA. More capacitance on G gave little more (24.1 and 24.0 nA at slow_lowrc for 1,600 and 2,500 um2) and cost the servo's phase margin (61 to 51 and 43 degrees).
 
 ## The regulation amplifier ran out of room near VDD
 
@@ -232,12 +232,12 @@ The scratch deck integrates 20 points a decade and reads about 0.8 nA under the 
 
 | attempt | change | scratch deck, nA | noise bench, schematic, nA | noise bench, extracted, nA | cost |
 | --- | --- | --- | --- | --- | --- |
-| 1 | larger regulation devices, filtered cascode line, 2,700 um2 on G, sink at 1.45 uA in strong inversion | 24.29 | 25.13 | | |
-| 2 | attempt 1 with 4,800 and then 12,500 um2 on G | 24.08 and 24.03 | | | servo phase margin 51 and 43 degrees |
+| 1 | larger regulation devices, filtered cascode line, 900 um2 on G, sink at 1.45 uA in strong inversion | 24.29 | 25.13 | | |
+| 2 | attempt 1 with 1,600 and then 2,500 um2 on G | 24.08 and 24.03 | | | servo phase margin 51 and 43 degrees |
 | 3 | attempt 1 with RS from 5.2 to 6.5 kOhm and Cf 1% larger | | 25.05 | 25.22 | sink back at 1.55 uA to keep 1.4 uA at every corner |
 
 RS at 6.5 kOhm brought the noise with 50 uA cancelled from 30.58 to 29.3 nA, within its own row, and the sink's bound of 1.4 uA (three sigma of the dark offset) sets the standing current whose shot noise remains.
-The shot noise of a source at a few microamperes falls below 2qI only with a degeneration drop well above n UT, which 1.75 uA across 6.5 kOhm (11 mV) does not give. A larger RS would take the room MS needs at 55 uA and slow_cold, where G already sits at 0.12 V.
+The shot noise of a source at a few microamperes falls below 2qI only with a degeneration drop well above n UT, which 1.75 uA across 6.5 kOhm (11 mV) does not give. A larger RS would take the room MS needs at 55 uA and slow_cold, where G already sits at 0.11 V (scratch deck of the schematic).
 
 ## The servo's prefilter carried the open loop's swing into the model's REF
 
