@@ -47,15 +47,18 @@ def save(fig, path):
     print(f"{path}: {os.path.getsize(path) // 1024} kB")
 
 
-def transimpedance(responses, path):
+def transimpedance(responses, path, ylabel="Zt of OUT - REF, dBOhm", legend="corner", suffix="", ambient=None):
     fig, axes = figure(4.5)
     for corner, (freq, zt) in responses.items():
-        axes.semilogx(freq, 20 * np.log10(np.abs(zt)), color=COLOURS.get(corner), label=corner)
+        axes.semilogx(freq, 20 * np.log10(np.abs(zt)), color=COLOURS.get(corner), label=f"{corner}{suffix}")
+    if ambient:
+        freq, zt = ambient
+        axes.semilogx(freq, 20 * np.log10(np.abs(zt)), color=COLOURS["tt"], linestyle="--", label="tt, 50 uA")
     axes.set_xlabel("frequency, Hz")
-    axes.set_ylabel("Zt of OUT - REF, dBOhm")
+    axes.set_ylabel(ylabel)
     axes.set_xlim(freq[0], freq[-1])
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(title="corner")
+    axes.legend(title=legend)
     fig.tight_layout()
     save(fig, path)
 
@@ -125,21 +128,6 @@ def openloop(responses, path):
     save(fig, path)
 
 
-def servo(responses, ambient, path):
-    fig, axes = figure(4.5)
-    for corner, (freq, zt) in responses.items():
-        axes.semilogx(freq, 20 * np.log10(np.abs(zt)), color=COLOURS.get(corner), label=f"{corner}, dark")
-    freq, zt = ambient
-    axes.semilogx(freq, 20 * np.log10(np.abs(zt)), color=COLOURS["tt"], linestyle="--", label="tt, 50 uA")
-    axes.set_xlabel("frequency, Hz")
-    axes.set_ylabel("Zt of OUT - REF with ALC high, dBOhm")
-    axes.set_xlim(freq[0], freq[-1])
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(title="corner, DC photocurrent")
-    fig.tight_layout()
-    save(fig, path)
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 4:
@@ -163,7 +151,8 @@ def main(argv=None):
     step("tt", trace, os.path.join(output, "curve_step.png"))
     noise("tt", spectrum, os.path.join(output, "curve_noise.png"))
     openloop(opened, os.path.join(output, "curve_openloop.png"))
-    servo(servoed, ambient, os.path.join(output, "curve_servo.png"))
+    transimpedance(servoed, os.path.join(output, "curve_servo.png"), "Zt of OUT - REF with ALC high, dBOhm",
+                   "corner, DC photocurrent", ", dark", ambient)
     return 0
 
 
