@@ -121,7 +121,7 @@ def draw_row(arrays, y):
     # dummy gates to their own drain
     for unit in placed:
         if unit['dummy']:
-            gate_to_drain(drawing, unit, y_strap)
+            gate_to_drain(drawing, unit['poly'], unit['drain'], y_strap)
 
     # drain tracks, spread over the lowest unit
     drains = [unit for unit in placed if not unit['dummy']]

@@ -174,7 +174,7 @@ def draw_row(arrays, y, spine, x=0.0):
     for unit in placed:
         drain, gate, _ = unit['nets']
         if drain == gate:
-            gate_to_drain(drawing, unit, y_strap)
+            gate_to_drain(drawing, unit['poly'], unit['drain'], y_strap)
 
     return max(slot.values()) + 0.15 + ROW_GAP
 

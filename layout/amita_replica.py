@@ -59,7 +59,7 @@ def draw_row(name, dummies, y):
     # dummy gates to their own drain
     for unit in placed:
         if unit['dummy']:
-            gate_to_drain(drawing, unit, y_strap)
+            gate_to_drain(drawing, unit['poly'], unit['drain'], y_strap)
 
     # gate strap and its Metal2 slot
     units = [unit for unit in placed if not unit['dummy']]

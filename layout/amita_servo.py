@@ -3,10 +3,8 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, Spine, cap_taps, centroid, snap  # noqa: E402
+from drawing import Drawing, Spine, cap_taps, centroid, gate_straps, gate_to_drain, place_unit, snap, tap  # noqa: E402
 
 # devices: kind, drain, gate, source, total width and length in um, fingers
 DEVICES = {
@@ -179,31 +177,6 @@ def strip_nets(name, dummy, fingers, flip, body):
     return nets[::-1] if flip else nets
 
 
-def place_unit(name, fingers, flip, x, y_active):
-    kind, _, _, _, width, length, count = DEVICES[name]
-    params = dict(w=f'{snap(width * fingers / count):.3f}u', l=f'{length:.3f}u', ng=str(fingers))
-    outline = boxes((pcell(kind, **params), db.DTrans()), 'Activ')[0]
-    shift = outline.left + outline.right if flip else 0.0
-    unit = place(kind, x + shift, y_active, 2 if flip else 0, flip, **params)
-    return boxes(unit, 'Activ')[0], boxes(unit, 'Metal1'), boxes(unit, 'GatPoly')
-
-
-# supply or well tap under a segment, with the n-well of a PMOS segment
-def tap(kind, left, right, top_active, y, height):
-    found = place('ptap1' if kind == 'nmos' else 'ntap1', left - 0.3, y,
-                  w=f'{right - left + 0.6:.3f}u', l=f'{height:.3f}u')
-    if kind == 'pmos':
-        rect('NWell', left - 0.6, y - 0.3, right + 0.6, top_active + 0.35)
-    return boxes(found, 'Metal1')[0]
-
-
-# a diode's or dummy's drain strip up to its own gate strap
-def strip_to_gate(poly, box, y_strap):
-    centre = poly.center().x
-    rect('Metal1', min(centre - 0.13, box.left), y_strap + 0.07, max(centre + 0.13, box.right), y_strap + 0.33)
-    rect('Metal1', box.left, box.top - 0.1, box.right, y_strap + 0.33)
-
-
 # one row of well segments over a band of source and drain tracks
 def draw_row(segments, y):
     kind = DEVICES[segments[0][0][0][0]][0]
@@ -265,7 +238,7 @@ def draw_row(segments, y):
                 x += SEGMENT_GAP
             else:
                 x += UNIT_GAP if before['array'] == unit['array'] else ARRAY_GAP
-        unit['active'], strips, unit['polys'] = place_unit(unit['name'], unit['fingers'], unit['flip'], x, y_active)
+        unit['active'], strips, unit['polys'] = place_unit(drawing, DEVICES, unit['name'], unit['fingers'], unit['flip'], x, y_active)
         unit['strips'] = list(zip(strips, unit['nets']))
         x = unit['active'].right
     y_strap = max(unit['active'].top for unit in units) + 0.25
@@ -277,7 +250,7 @@ def draw_row(segments, y):
         members = [unit for unit in units if unit['segment'] == number]
         left, right = members[0]['active'].left, members[-1]['active'].right
         body = members[0]['body']
-        rail = tap(kind, left, right, max(unit['active'].top for unit in members), y, tap_height)
+        rail = tap(drawing, kind, left, right, max(unit['active'].top for unit in members), y, tap_height)
         rails[number] = rail
         if number == 0:
             to_column(body, 'Metal1', rail.center().y, rail.left, rail.left + 0.1, rail.height() / 2)
@@ -327,7 +300,7 @@ def draw_row(segments, y):
         for box, net in strips:
             if net == unit['gate'] and (unit['dummy'] or net != unit['body']):
                 poly = min(unit['polys'], key=lambda poly: abs(poly.center().x - box.center().x))
-                strip_to_gate(poly, box, y_strap)
+                gate_to_drain(drawing, poly, box, y_strap)
 
     # gate straps: neighbours on one gate net share a strap that rises to the net's slot
     groups = []
@@ -335,23 +308,12 @@ def draw_row(segments, y):
         if unit['dummy']:
             continue
         before = units[index - 1] if index else None
+        centres = [poly.center().x for poly in unit['polys']]
         if before and not before['dummy'] and before['gate'] == unit['gate']:
-            groups[-1].append(unit)
+            groups[-1][1].extend(centres)
         else:
-            groups.append([unit])
-    gate_nets = list(dict.fromkeys(group[0]['gate'] for group in groups))
-    slot = {net: y_strap + 0.85 + SLOT_PITCH * index for index, net in enumerate(gate_nets)}
-    start, end = {}, {}
-    for members in groups:
-        centres = [poly.center().x for unit in members for poly in unit['polys']]
-        net = members[0]['gate']
-        rect('Metal1', centres[0] - 0.15, y_strap + 0.07, centres[-1] + 0.15, y_strap + 0.33)
-        rect('Metal1', centres[0] - 0.1, y_strap + 0.2, centres[0] + 0.1, slot[net] + 0.1)
-        via('Metal1', 'Metal2', centres[0], slot[net], 1)
-        start[net] = min(start.get(net, centres[0]), centres[0] - 0.15)
-        end[net] = max(end.get(net, centres[0]), centres[0] + 0.15)
-    for net in gate_nets:
-        to_column(net, 'Metal2', slot[net], start[net], end[net])
+            groups.append((unit['gate'], centres))
+    slot = gate_straps(drawing, spine, groups, y_strap, SLOT_PITCH)
 
     return max(slot.values()) + 0.15 + ROW_GAP
 
@@ -367,12 +329,12 @@ def draw_pair(y):
 
     devices = {}
     for name, y_active in ((lower, y_low), (upper, y_high)):
-        active, strips, polys = place_unit(name, 1, False, 0.0, y_active)
+        active, strips, polys = place_unit(drawing, DEVICES, name, 1, False, 0.0, y_active)
         devices[name] = dict(active=active, source=strips[0], drain=strips[-1], poly=polys[0])
     right = max(device['active'].right for device in devices.values())
 
     # substrate tap below
-    rail = tap('nmos', 0.0, right, y_high + 2.0, y, 0.78)
+    rail = tap(drawing, 'nmos', 0.0, right, y_high + 2.0, y, 0.78)
     to_column('VSS', 'Metal1', rail.center().y, rail.left, rail.left + 0.1, rail.height() / 2)
 
     # sources

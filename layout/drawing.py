@@ -91,51 +91,58 @@ class Spine:
                 self.drawing.label(net, 'Metal3', x, middle)
 
 
+# One unit of FINGERS fingers of device NAME at x, mirrored on request so that its first strip
+# sits on the right; returns its active box, its Metal1 strips and its gate polys.
+def place_unit(drawing, devices, name, fingers, mirror, x, y_active):
+    kind, _, _, _, width, length, count = devices[name]
+    params = dict(w=f'{snap(width * fingers / count):.3f}u', l=f'{length:.3f}u', ng=str(fingers))
+    outline = drawing.boxes((drawing.pcell(kind, **params), db.DTrans()), 'Activ')[0]
+    shift = outline.left + outline.right if mirror else 0.0
+    unit = drawing.place(kind, x + shift, y_active, 2 if mirror else 0, mirror, **params)
+    return drawing.boxes(unit, 'Activ')[0], drawing.boxes(unit, 'Metal1'), drawing.boxes(unit, 'GatPoly')
+
+
 # One array of single-finger units from ORDER, a list of (device, dummy), starting at x.
 # Every other unit is mirrored, so neighbours face drain to drain and source to source.
 def place_units(drawing, devices, order, x, y_active, gap):
     placed = []
     for index, (name, dummy) in enumerate(order):
-        kind, drain, gate, source, width, length, fingers = devices[name]
-        params = dict(w=f'{snap(width / fingers):.3f}u', l=f'{length:.3f}u', ng='1')
+        kind, drain, gate, source = devices[name][:4]
         mirror = index % 2 == 1
-        outline = drawing.boxes((drawing.pcell(kind, **params), db.DTrans()), 'Activ')[0]
-        shift = outline.left + outline.right if mirror else 0.0
-        unit = drawing.place(kind, x + shift, y_active, 2 if mirror else 0, mirror, **params)
-        active = drawing.boxes(unit, 'Activ')[0]
-        metal = drawing.boxes(unit, 'Metal1')
-        poly = drawing.boxes(unit, 'GatPoly')[0]
+        active, metal, poly = place_unit(drawing, devices, name, 1, mirror, x, y_active)
         nets = ('VSS' if kind == 'nmos' else 'VDD',) * 3 if dummy else (drain, gate, source)
         placed.append(dict(name=name, active=active, source=metal[-1 if mirror else 0],
-                           drain=metal[0 if mirror else -1], poly=poly, nets=nets, dummy=dummy))
+                           drain=metal[0 if mirror else -1], poly=poly[0], nets=nets, dummy=dummy))
         x = active.right + gap
     return placed, x
 
 
+# supply or well tap from left to right, with the n-well of a PMOS row; returns its Metal1 rail
+def tap(drawing, kind, left, right, top_active, y, height):
+    found = drawing.place('ptap1' if kind == 'nmos' else 'ntap1', left - 0.3, y,
+                          w=f'{right - left + 0.6:.3f}u', l=f'{height:.3f}u')
+    if kind == 'pmos':
+        drawing.rect('NWell', left - 0.6, y - 0.3, right + 0.6, top_active + 0.35)
+    return drawing.boxes(found, 'Metal1')[0]
+
+
 # supply tap under a row, its rail joined to the spine, and the n-well of a PMOS row
 def tap_rail(drawing, spine, kind, placed, y, tap_height):
-    left = placed[0]['active'].left
-    right = placed[-1]['active'].right
     top_active = max(unit['active'].top for unit in placed)
+    rail = tap(drawing, kind, placed[0]['active'].left, placed[-1]['active'].right, top_active, y, tap_height)
     rail_net = 'VSS' if kind == 'nmos' else 'VDD'
-    tap = drawing.place('ptap1' if kind == 'nmos' else 'ntap1', left - 0.3, y,
-                        w=f'{right - left + 0.6:.3f}u', l=f'{tap_height:.3f}u')
-    rail = drawing.boxes(tap, 'Metal1')[0]
     x = spine.column[rail_net]
     spine.join(rail_net, 'Metal1', rail.center().y, rail.left, rail.left + 0.1, rail.height() / 2)
     drawing.via('Metal1', 'Metal3', x, rail.center().y)
     drawing.rect('Metal2', x - 0.2, rail.center().y - 0.2, x + 0.2, rail.center().y + 0.2)
-    if kind == 'pmos':
-        drawing.rect('NWell', left - 0.6, y - 0.3, right + 0.6, top_active + 0.35)
     return rail
 
 
-# a unit's gate contact to its own drain, for diodes and dummies
-def gate_to_drain(drawing, unit, y_strap):
-    centre = unit['poly'].center().x
-    box = unit['drain']
-    drawing.rect('Metal1', min(centre - 0.13, box.left), y_strap + 0.07, max(centre + 0.13, box.right), y_strap + 0.33)
-    drawing.rect('Metal1', box.left, box.top - 0.1, box.right, y_strap + 0.33)
+# a gate contact to the unit's own drain strip, for diodes and dummies
+def gate_to_drain(drawing, poly, drain, y_strap):
+    centre = poly.center().x
+    drawing.rect('Metal1', min(centre - 0.13, drain.left), y_strap + 0.07, max(centre + 0.13, drain.right), y_strap + 0.33)
+    drawing.rect('Metal1', drain.left, drain.top - 0.1, drain.right, y_strap + 0.33)
 
 
 # each unit's poly up to a contacted gate pad above the row
@@ -156,17 +163,22 @@ def gate_slots(drawing, spine, placed, y_strap, pitch):
     for unit in placed:
         if not unit['dummy']:
             if previous and not previous['dummy'] and previous['nets'][1] == unit['nets'][1]:
-                groups[-1].append(unit)
+                groups[-1][1].append(unit['poly'].center().x)
             else:
-                groups.append([unit])
+                groups.append((unit['nets'][1], [unit['poly'].center().x]))
         previous = unit
-    gate_nets = list(dict.fromkeys(group[0]['nets'][1] for group in groups))
+    return gate_straps(drawing, spine, groups, y_strap, pitch)
+
+
+# The straps of GROUPS, each a gate net and its gate centres from left to right: a Metal1
+# strap over the centres, a riser from the first to the net's Metal2 slot, and one Metal2
+# line a net into the spine. Returns the slots' heights.
+def gate_straps(drawing, spine, groups, y_strap, pitch):
+    gate_nets = list(dict.fromkeys(net for net, _ in groups))
     slot = {net: y_strap + 0.85 + pitch * index for index, net in enumerate(gate_nets)}
     start, end = {}, {}
-    for group in groups:
-        centres = [unit['poly'].center().x for unit in group]
+    for net, centres in groups:
         drawing.rect('Metal1', centres[0] - 0.15, y_strap + 0.07, centres[-1] + 0.15, y_strap + 0.33)
-        net = group[0]['nets'][1]
         drawing.rect('Metal1', centres[0] - 0.1, y_strap + 0.2, centres[0] + 0.1, slot[net] + 0.1)
         drawing.via('Metal1', 'Metal2', centres[0], slot[net], 1)
         start[net] = min(start.get(net, centres[0]), centres[0] - 0.15)
