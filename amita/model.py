@@ -172,9 +172,9 @@ def block_deck(root):
 XAMP     ain out n2 vb1 vb3 vdd 0 amita_amp
 VSENSE   in ain 0
 XFB      out fb 0 amita_fb
-XBIAS    ibias ref trim0 trim1 trim2 alc pd vb1 vb3 n2 vns en vdd 0 amita_bias
+XBIAS    ibias ref trim0 trim1 trim2 alc pd vb1 vb3 n2 vns en rst vdd 0 amita_bias
 XREPLICA ref vb3 vdd 0 amita_replica
-XSERVO   ain out sref vns en pd vdd 0 amita_servo
+XSERVO   ain out sref vns en pd 0 vdd 0 amita_servo
 LSREF    sref ref 1e6
 CSREF    sref 0 1
 XPD      in 0 photodiode

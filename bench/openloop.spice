@@ -6,9 +6,9 @@
 * blocks as amita.spice wires them
 XAMP     in out n2 vb1 vb3 vdd 0 amita_amp
 XFB      out fb 0 amita_fb
-XBIAS    ibias ref trim0 trim1 trim2 alc pd vb1 vb3 n2 vns en vdd 0 amita_bias
+XBIAS    ibias ref trim0 trim1 trim2 alc pd vb1 vb3 n2 vns en rst vdd 0 amita_bias
 XREPLICA ref vb3 vdd 0 amita_replica
-XSERVO   in out ref vns en pd vdd 0 amita_servo
+XSERVO   in out ref vns en pd 0 vdd 0 amita_servo
 XPD      in 0 photodiode
 
 * loop closed at DC only

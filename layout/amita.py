@@ -24,15 +24,16 @@ PLACEMENT = {
     'amita_fb': (-11.5, 15.36, 'y'),
     'amita_bias': (-12.0, -8.1, 'x'),
     'amita_replica': (115.8, 6.0, None),
-    'amita_servo': (-55.0, 0.0, 'y'),
+    'amita_servo': (-58.2, 0.0, 'y'),
 }
 
 # bus lines under the core, from the top, and the block columns that each joins
+# The servo's HOLD sits on VSS, as in the top schematic, until the calibration logic drives it.
 BUS_TOP = -2.0
 BUS_PITCH = 0.8
 BUS = {
     'VSS': [('amita_amp', 'VSS'), ('amita_bias', 'VSS'), ('amita_replica', 'VSS'), ('amita_fb', 'VSS'),
-            ('amita_servo', 'VSS')],
+            ('amita_servo', 'VSS'), ('amita_servo', 'HOLD')],
     'VDD': [('amita_amp', 'VDD'), ('amita_bias', 'VDD'), ('amita_replica', 'VDD'), ('amita_servo', 'VDD')],
     'N2': [('amita_amp', 'N2'), ('amita_bias', 'ITRIM')],
     'VB1': [('amita_amp', 'VB1'), ('amita_bias', 'VB1')],

@@ -47,6 +47,18 @@ DEVICES = {
     'SR':  ('nmos', 'REF', 'PD', 'VSS', 0.5, 0.13, 1),
     'SN':  ('nmos', 'VNS', 'EN', 'IBIAS', 1.0, 0.13, 1),
     'SNG': ('nmos', 'VNS', 'ENN', 'VSS', 0.5, 0.13, 1),
+    'SI':  ('nmos', 'ITRIM', 'PD', 'VSS', 0.3, 0.13, 1),
+    'SS0': ('pmos', 'S0', 'PDN', 'VDD', 0.3, 0.13, 1),
+    'SS1': ('pmos', 'S1', 'PDN', 'VDD', 0.3, 0.13, 1),
+    'SS2': ('pmos', 'S2', 'PDN', 'VDD', 0.3, 0.13, 1),
+    'SE1': ('pmos', 'E1', 'PDN', 'VDD', 0.3, 0.13, 1),
+    # power-on reset
+    'MNR': ('nmos', 'RD', 'IBIAS', 'VSS', 0.15, 4.0, 1),
+    'SRD': ('pmos', 'RD', 'PDN', 'VDD', 0.3, 0.13, 1),
+    'N8':  ('nmos', 'RSTN', 'RD', 'VSS', 0.15, 1.0, 1),
+    'P8':  ('pmos', 'RSTN', 'RD', 'VDD', 0.15, 1.0, 1),
+    'N9':  ('nmos', 'RST', 'RSTN', 'VSS', 0.5, 0.13, 1),
+    'P9':  ('pmos', 'RST', 'RSTN', 'VDD', 1.0, 0.13, 1),
 }
 
 # gate-line filters: rppd from the gate line to the filtered line, w, l of one stripe and bends in um
@@ -61,39 +73,44 @@ CAPS = {
     'C1': ('VB1', 48.0),
     'C3': ('VB3', 56.0),
     'C2': ('VB2', 56.0),
+    'CR': ('RD', 12.0),
 }
 
 # rows from the bottom, arrays from the spine outwards, and each array's style
 # A matched array is common-centroid with end dummies, a plain one keeps the table order.
 # MP2 sits in the middle of the trim legs, since it sets their unit current.
 ROWS = [
-    [(('N0', 'N1', 'N2'), 'plain'), (('MT',), 'matched'), (('MN0', 'MN1', 'MN3', 'MN2'), 'matched')],
+    [(('SI', 'N0', 'N1', 'N2'), 'plain'), (('MT',), 'matched'), (('MN0', 'MN1', 'MN3', 'MN2'), 'matched')],
     [(('MP3',), 'plain'), (('MP1',), 'plain')],
-    [(('P0', 'P1', 'P2'), 'plain'), (('S0', 'S1', 'S2'), 'plain'), (('I2', 'I1', 'I0', 'MP2'), 'matched')],
+    [(('P0', 'P1', 'P2'), 'plain'), (('SS0', 'SS1', 'SS2'), 'plain'), (('S0', 'S1', 'S2'), 'plain'),
+     (('I2', 'I1', 'I0', 'MP2'), 'matched')],
 ]
 
 # The mode logic sits right of the rows, under the resistors, with a spine of its own.
 # Units that share a gate stand side by side.
 LOGIC_ROWS = [
-    [(('SR', 'SB', 'N3', 'N6'), 'plain'), (('N5', 'N4'), 'plain'), (('N7', 'SN', 'SNG'), 'plain')],
-    [(('SG1', 'SG3', 'SG2'), 'plain'), (('P3', 'P6', 'P5', 'P4'), 'plain'), (('P7',), 'plain')],
+    [(('SR', 'SB', 'N3', 'N6'), 'plain'), (('N5', 'N4'), 'plain'), (('N7', 'SN', 'SNG'), 'plain'),
+     (('MNR', 'N8', 'N9'), 'plain')],
+    [(('SG1', 'SG3', 'SG2'), 'plain'), (('P3', 'P6', 'P5', 'P4'), 'plain'), (('P7',), 'plain'),
+     (('SE1', 'SRD', 'P8', 'P9'), 'plain')],
 ]
 LOGIC_X = 95.0
-LOGIC_NETS = ['VSS', 'VDD', 'PD', 'ALC', 'PDN', 'ALCN', 'EN', 'ENN', 'VNS', 'IBIAS', 'REF', 'G1', 'G3', 'G2']
+LOGIC_NETS = ['VSS', 'VDD', 'PD', 'ALC', 'PDN', 'ALCN', 'EN', 'ENN', 'VNS', 'IBIAS', 'REF', 'G1', 'G3', 'G2',
+              'RD', 'RSTN', 'RST']
 
 # Metal4 feeds from the logic's spine to the block's, from the bottom
 # They cross the trim row rather than the mirrors, and every analog line has a
 # supply or a static mode line beside it.
-FEEDS = ['G1', 'VSS', 'G3', 'VDD', 'G2', 'PD', 'IBIAS', 'ALC', 'REF', 'EN', 'VNS']
+FEEDS = ['G1', 'VSS', 'G3', 'VDD', 'G2', 'PD', 'IBIAS', 'ALC', 'REF', 'EN', 'VNS', 'PDN', 'RD', 'RST']
 
 # spine columns on Metal3, nearest the rows first
-NETS = ['VSS', 'VDD', 'IBIAS', 'REF', 'G1', 'G3', 'G2', 'VB2', 'T0N', 'T1N', 'T2N',
-        'TRIM0', 'TRIM1', 'TRIM2', 'VB3', 'VB1', 'ITRIM', 'ALC', 'PD', 'EN', 'VNS']
-PORTS = ['IBIAS', 'REF', 'TRIM0', 'TRIM1', 'TRIM2', 'ALC', 'PD', 'VB1', 'VB3', 'ITRIM', 'VNS', 'EN', 'VDD', 'VSS']
+NETS = ['VSS', 'VDD', 'IBIAS', 'REF', 'G1', 'G3', 'G2', 'VB2', 'T0N', 'T1N', 'T2N', 'PDN',
+        'TRIM0', 'TRIM1', 'TRIM2', 'VB3', 'VB1', 'ITRIM', 'ALC', 'PD', 'EN', 'VNS', 'RD', 'RST']
+PORTS = ['IBIAS', 'REF', 'TRIM0', 'TRIM1', 'TRIM2', 'ALC', 'PD', 'VB1', 'VB3', 'ITRIM', 'VNS', 'EN', 'RST', 'VDD', 'VSS']
 
 # source and drain tracks from the bottom of each row's band; nets off the spine stay on their track
 TRACKS = ['G1', 'G3', 'G2', 'ITRIM', 'S2', 'S1', 'S0', 'T0N', 'T1N', 'T2N',
-          'IBIAS', 'REF', 'PDN', 'ALCN', 'E1', 'EN', 'ENN', 'VNS']
+          'IBIAS', 'REF', 'PDN', 'ALCN', 'E1', 'EN', 'ENN', 'VNS', 'RD', 'RSTN', 'RST']
 
 UNIT_GAP = 0.3
 ARRAY_GAP = 1.0

@@ -28,7 +28,8 @@ DEVICES = {
     'ML1': ('pmos', 'D', 'D', 'VDD', 3.0, 33.0, 1),
     'ML2': ('pmos', 'VI', 'D', 'VDD', 3.0, 33.0, 1),
     'MTX': ('nmos', 'C', 'DN', 'VSS', 1.0, 4.0, 1),
-    'SI':  ('pmos', 'VI', 'EN', 'VDD', 0.3, 10.0, 1),
+    'SI':  ('pmos', 'VI', 'EN', 'SV', 0.3, 10.0, 1),
+    'SH':  ('nmos', 'OF', 'HOLD', 'RF', 1.0, 0.13, 1),
     'MB1': ('nmos', 'X', 'OF', 'CA', 1.0, 4.0, 1),
     'MB2': ('nmos', 'VDD', 'RF', 'CA', 8.0, 4.0, 8),
     'MTA': ('nmos', 'CA', 'VNT', 'VSS', 2.0, 20.0, 1),
@@ -51,6 +52,21 @@ DEVICES = {
     'CP':  ('pmos', 'VPC', 'VDD', 'VPC', 30.0, 30.0, 3),
     'SG':  ('pmos', 'G', 'EN', 'VDD', 0.5, 0.13, 1),
     'SO':  ('nmos', 'OUT', 'PD', 'VSS', 0.5, 0.13, 1),
+    'MPA': ('pmos', 'RA', 'RA', 'VDD', 1.0, 4.0, 1),
+    'MZ':  ('nmos', 'RA', 'RA', 'NZ', 0.15, 30.0, 1),
+    'MNA': ('nmos', 'NZ', 'NZ', 'NS', 0.15, 20.0, 1),
+    'SZ':  ('nmos', 'NS', 'PD', 'VSS', 0.5, 0.13, 1),
+    'SRA': ('pmos', 'RA', 'PD', 'VDD', 0.3, 0.13, 1),
+    'MPB': ('pmos', 'SV', 'RA', 'VDD', 0.5, 4.0, 1),
+    'MNB': ('nmos', 'N1', 'NZ', 'NS', 0.3, 20.0, 2),
+    'MA':  ('nmos', 'VDD', 'VDD', 'N1', 0.4, 4.0, 1),
+    'MB':  ('nmos', 'SV', 'SV', 'N1', 72.0, 0.4, 24),
+    'SIP': ('pmos', 'SV', 'PD', 'VDD', 0.3, 1.0, 1),
+    'SW1': ('pmos', 'W1', 'EN', 'VDD', 0.3, 0.13, 1),
+    'SNT': ('nmos', 'VNT', 'PD', 'VSS', 0.3, 0.13, 1),
+    'SKD': ('nmos', 'KD', 'PD', 'VSS', 0.3, 0.13, 1),
+    'SPC': ('pmos', 'VPC', 'EN', 'VDD', 0.3, 0.13, 1),
+    'SDN': ('nmos', 'DN', 'PD', 'VSS', 0.3, 0.13, 1),
 }
 
 # PMOS in an n-well of their own, and the well's net
@@ -100,7 +116,8 @@ ROWS = [
     [[(('MO2', 'MR2'), 'matched'), (('MNT',), 'plain'), (('CK',), 'plain')]],
     [[(('MQ', 'MQR', 'MTQ', 'MNC', 'MNG'), 'plain')]],
     [[(('CG',), 'plain')], [(('MPC', 'MP1'), 'plain')]],
-    [[(('CP',), 'plain')], [(('MCB',), 'plain')]],
+    [[(('CP',), 'plain')], [(('MCB',), 'plain'), (('SW1', 'SPC', 'SRA', 'MPA', 'MPB', 'SIP'), 'plain')]],
+    [[(('SH', 'SNT', 'SKD', 'SDN', 'SZ', 'MNA', 'MNB', 'MZ', 'MA', 'MB'), 'plain')]],
 ]
 
 # the integrator pair, one above the other, sources at the spine end
@@ -112,8 +129,8 @@ CHAINS = [('RO0', 'RO1', 'RO2', 'RO3', 'RO4', 'RO5', 'RO6', 'RO7'),
 
 # spine columns on Metal3, nearest the rows first
 NETS = ['IN', 'OUT', 'VSS', 'VDD', 'VI', 'G', 'F', 'S', 'VPC', 'VNT', 'KD', 'W1', 'WR', 'X', 'DN', 'D',
-        'C', 'VOA', 'VRA', 'OF', 'RF', 'CA', 'CB', 'EN', 'PD', 'VNS', 'REF']
-PORTS = ['IN', 'OUT', 'REF', 'VNS', 'EN', 'PD', 'VDD', 'VSS']
+        'C', 'VOA', 'VRA', 'OF', 'RF', 'CA', 'CB', 'SV', 'RA', 'NZ', 'HOLD', 'EN', 'PD', 'VNS', 'REF']
+PORTS = ['IN', 'OUT', 'REF', 'VNS', 'EN', 'PD', 'HOLD', 'VDD', 'VSS']
 
 UNIT_GAP = 0.3
 ARRAY_GAP = 1.0

@@ -1,6 +1,6 @@
 * AMITA bias block: IBIAS mirrors, tracked output-stage line, trim leg
 
-.subckt amita_bias IBIAS REF TRIM0 TRIM1 TRIM2 ALC PD VB1 VB3 ITRIM VNS EN VDD VSS
+.subckt amita_bias IBIAS REF TRIM0 TRIM1 TRIM2 ALC PD VB1 VB3 ITRIM VNS EN RST VDD VSS
 
 * NMOS reference from IBIAS
 XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=5   ; 2 uA a finger from the 10 uA bench current
@@ -69,9 +69,24 @@ XSG1 G1   PDN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSG3 G3   PDN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSG2 G2   PDN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSR  REF  PD   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XSI  ITRIM PD   VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; N2, left floating by the core
+XSS0 S0   PDN  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XSS1 S1   PDN  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XSS2 S2   PDN  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XSE1 E1   PDN  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * servo bias line, the IBIAS diode's gate while EN is high and VSS otherwise
 XSN  VNS  EN   IBIAS VSS sg13_lv_nmos w=1u l=0.13u
 XSNG VNS  ENN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* power-on reset, high until the bias current has pulled RD down and while PD is high
+* CR holds RD at VDD while the supply ramps, and MNR discharges it once IBIAS flows.
+XMNR RD   IBIAS VSS VSS sg13_lv_nmos w=0.15u l=4u       ; about 70 nA, none once RD is low
+XCR  RD   VDD  cap_cmim w=12u l=12u                      ; 0.2 pF, about 2 us from bias to reset low
+XSRD RD   PDN  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XN8  RSTN RD   VSS VSS sg13_lv_nmos w=0.15u l=1u         ; long, for the slow edge on RD
+XP8  RSTN RD   VDD VDD sg13_lv_pmos w=0.15u l=1u
+XN9  RST  RSTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP9  RST  RSTN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 .ends amita_bias

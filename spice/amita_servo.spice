@@ -1,6 +1,6 @@
 * AMITA ambient-light servo
 
-.subckt amita_servo IN OUT REF VNS EN PD VDD VSS
+.subckt amita_servo IN OUT REF VNS EN PD HOLD VDD VSS
 
 * The regulation loop holds S at VI plus a fixed shift, so the current into IN is
 * (VDD - S) / RS at every level. Every bias current comes from VNS, which the
@@ -58,7 +58,8 @@ XML2 VI  D   VDD VDD sg13_lv_pmos w=3u l=33u           ; low gate current, which
 XMTX C   DN  VSS VSS sg13_lv_nmos w=1u l=4u            ; tail, the boost cell's output
 XCIA VI  VDD cap_cmim w=58u l=58u                      ; 10 pF to VDD, so VDD ripple leaves RS alone
 XCIB VI  VDD cap_cmim w=58u l=58u
-XSI  VI  EN  VDD VDD sg13_lv_pmos w=0.3u l=10u         ; off state: integrator at VDD, long for leakage
+XSI  VI  EN  SV  VDD sg13_lv_pmos w=0.3u l=10u         ; off state: integrator to SV, long for leakage
+XSH  OF  HOLD RF  VSS sg13_lv_nmos w=1u l=0.13u        ; hold: the pair and the boost see no difference
 
 * slew boost, two offset pairs that set the integrator's tail
 * Each pair hands its small device's current to the tail: 2/9 of its own at
@@ -88,7 +89,27 @@ XCG  G   VDD G   G   sg13_lv_pmos w=30u l=30u ng=3     ; accumulation, sets the 
 XCP  VPC VDD VPC VPC sg13_lv_pmos w=30u l=30u ng=3     ; quiets the cascode line
 XSG  G   EN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u       ; off state: MS off
 
-* OUT to VSS in power-down
+* park level for VI in power-down
+* MA and MB put SV a weak-inversion step under VDD that follows the regulation
+* pair's shift over the corners, so a wake with ALC high starts with MS near its
+* dark current. The step needs about 0.2 uA in power-down. With PD low, SV is at VDD.
+XMPA RA  RA  VDD VDD sg13_lv_pmos w=1u l=4u            ; three diodes set the reference, about 50 nA at tt
+XMZ  RA  RA  NZ  VSS sg13_lv_nmos w=0.15u l=30u        ; long, so the reference stays small at ff 1.32 V
+XMNA NZ  NZ  NS  VSS sg13_lv_nmos w=0.15u l=20u
+XSZ  NS  PD  VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; on in power-down only
+XSRA RA  PD  VDD VDD sg13_lv_pmos w=0.3u l=0.13u       ; with PD low, holds every park node near VDD with no current
+XMPB SV  RA  VDD VDD sg13_lv_pmos w=0.5u l=4u          ; half the reference into MB
+XMNB N1  NZ  NS  VSS sg13_lv_nmos w=0.3u l=20u ng=2    ; twice the reference out of N1
+XMA  VDD VDD N1  VSS sg13_lv_nmos w=0.4u l=4u          ; dense, stands in for MQ with S at VDD
+XMB  SV  SV  N1  VSS sg13_lv_nmos w=72u l=0.4u ng=24   ; sparse, sets the step with MA
+XSIP SV  PD  VDD VDD sg13_lv_pmos w=0.3u l=1u          ; SV to VDD while PD is low
+
+* power-down levels
 XSO  OUT PD  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XSW1 W1  EN  VDD VDD sg13_lv_pmos w=0.3u l=0.13u       ; Widlar and sink mirrors off
+XSNT VNT PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XSKD KD  PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XSPC VPC EN  VDD VDD sg13_lv_pmos w=0.3u l=0.13u       ; folding sources off
+XSDN DN  PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 .ends amita_servo
