@@ -16,8 +16,8 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-# the drawn core is redrawn and the model compiled first, since signoff reads both
-signoff: layout model
+# the drawn blocks are redrawn, the model and the logic compiled first, since signoff reads them
+signoff: layout model rtl
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 lock:
@@ -49,6 +49,14 @@ model:
 	@mkdir -p build/model
 	openvaf model/amita.va -o build/model/amita.osdi
 
+# calibration logic for the top's d_cosim instance (Icarus)
+.PHONY: rtl
+rtl: build/rtl/amita_cal.vvp
+
+build/rtl/amita_cal.vvp: rtl/amita_cal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
 # block layouts, then the assembled top, redrawn on every call since they take seconds
 # The faults redraw the blocks alone, which is all that signoff/amita.toml reads.
 # The kit's PCell library writes and deletes fixed file names in the temporary folder,
@@ -70,18 +78,24 @@ layout-png: layout
 	$(DRAW) layout/amita_amp.py -rd png=doc/amita_amp_layout.png
 	$(DRAW) layout/amita.py -rd png=doc/amita_layout.png
 
-# step bench at every trim code, at typical and slow
+# step bench at every trim code, at the five corners and over mismatch samples at typical
 # signoff exits 1 when a row misses, so the printed rows are kept whatever the status,
 # while a run that failed shows as an error line in the log and fails the target.
 TRIM_CODES := 0,1,2,3,4,5,6,7
+TRIM_SAMPLES := 10
 
 .PHONY: trim
-trim: layout
+trim: layout model rtl
 	@mkdir -p build/trim
-	$(SIGNOFF) sim signoff/amita.toml step --corner tt,slow --samples 0 -j 4 \
-		--at trim=$(TRIM_CODES) --out build/trim/run | tee build/trim/trim.log; \
+	$(SIGNOFF) sim bench/trim.toml step --corner $(CURVE_CORNERS) --samples 0 -j 4 \
+		--at trim=$(TRIM_CODES) --out build/trim/corners | tee build/trim/corners.log; \
 		test $${PIPESTATUS[0]} -le 1
-	! grep -qi error build/trim/trim.log
+	! grep -qi error build/trim/corners.log
+	$(SIGNOFF) sim bench/trim.toml step --corner tt --samples $(TRIM_SAMPLES) -j 4 \
+		--at trim=$(TRIM_CODES) --out build/trim/samples | tee build/trim/samples.log; \
+		test $${PIPESTATUS[0]} -le 1
+	! grep -qi error build/trim/samples.log
+	python3 -m amita.trim build/trim/corners build/trim/samples build/trim/trim.md
 
 # crossings outside CI, defined in bench/crossings.toml beside the locked corners
 # Benches by block: amplifier openloop and loop, whole loop with the feedback network

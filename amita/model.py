@@ -7,7 +7,7 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
-from amita import ngspice
+from amita import deck, ngspice
 from amita.fit import FitError, doublets, fit_response
 from amita.response import ResponseError, read_response, read_spectrum
 
@@ -165,6 +165,8 @@ def block_deck(root):
 .include {_netlist()}
 .include {root}/bench/photodiode.spice
 .include {root}/bench/fixture.spice
+.include {root}/spice/amita_calsrc.spice
+.include {root}/spice/amita_slope.spice
 
 * amplifier, loop closed at DC only, its input current sensed
 * The servo's REF side is held at AC ground, so the open-loop swing on OUT does not reach
@@ -175,6 +177,8 @@ XFB      out fb 0 amita_fb
 XBIAS    ibias ref trim0 trim1 trim2 alc pd vb1 vb3 n2 vns en rst vdd 0 amita_bias
 XREPLICA ref vb3 vdd 0 amita_replica
 XSERVO   ain out sref vns en pd 0 vdd 0 amita_servo
+XCALSRC  ain ibias 0 0 vdd 0 amita_calsrc
+XSLOPE   out ref ibias 0 0 0 0 0 0 cmp vdd 0 amita_slope
 LSREF    sref ref 1e6
 CSREF    sref 0 1
 XPD      in 0 photodiode
@@ -236,15 +240,14 @@ print in_rms_na
 """
 
 
-def loop_deck(root):
+def loop_deck(root, folder):
     return f"""* AMITA model bench: the transistors' closed loop
 {_header()}
-.include {_netlist()}
-.include {root}/spice/amita.spice
+{deck.design(root, folder, _netlist())}
 .include {root}/bench/photodiode.spice
 .include {root}/bench/fixture.spice
 
-XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
+XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita
 XPD  in 0 photodiode acmag=1
 
 .control
@@ -334,7 +337,7 @@ def run(root, folder, record_ns=2000):
         handle.write("* model parameters fitted to the blocks at this corner, written by amita.model\n")
         handle.write(model_card(params))
 
-    loop = ngspice.figures(ngspice.run(loop_deck(root), folder, "loop"), ["bw_mhz", "peaking_db", "in_rms_na"])
+    loop = ngspice.figures(ngspice.run(loop_deck(root, folder), folder, "loop"), ["bw_mhz", "peaking_db", "in_rms_na"])
     model = ngspice.figures(ngspice.run(model_deck(root, params, record_ns), folder, "model"),
                             ["bw_mhz", "peaking_db", "in_rms_na", "settle_0p1_ns"])
 
@@ -367,7 +370,7 @@ def main(argv=None):
         return 1
     try:
         figures = run(os.getcwd(), folder)
-    except (ModelError, FitError, ResponseError, ngspice.SimulationError) as error:
+    except (ModelError, FitError, ResponseError, deck.DeckError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

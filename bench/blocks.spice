@@ -5,3 +5,6 @@
 .include $ROOT/spice/amita_bias.spice
 .include $ROOT/spice/amita_replica.spice
 .include $ROOT/spice/amita_servo.spice
+.include $ROOT/spice/amita_calsrc.spice
+.include $ROOT/spice/amita_slope.spice
+.include $ROOT/spice/amita_calmux.spice

@@ -4,7 +4,7 @@
 .include $ROOT/bench/blocks.spice
 .include $ROOT/bench/fixture.spice
 
-XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
+XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita
 XPD  in 0 photodiode
 
 .control

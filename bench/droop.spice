@@ -5,7 +5,7 @@
 .include $ROOT/bench/fixture.spice
 
 .param alc=1
-XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
+XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita
 XPD  in 0 photodiode iph0=0 iph1=10u delay=1u width=2u edge=1n
 
 .control

@@ -8,8 +8,7 @@ deck="$SIGNOFF_DIR/headroom.sp"
 {
     echo "* AMITA headroom"
     cat "$SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    echo ".include $PWD/spice/amita.spice"
+    python3 -m amita.deck "$SIGNOFF_DIR"
     # the deck's own include of the blocks gives way to the lines above
     sed -e '1d' -e '\|bench/blocks.spice|d' -e "s|\$ROOT|$PWD|g" bench/headroom.spice \
         | python3 -m amita.extracted "$SIGNOFF_NETLIST" spice

@@ -2,6 +2,8 @@
 
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/spice/amita_calsrc.spice
+.include $ROOT/spice/amita_slope.spice
 
 * blocks as amita.spice wires them
 XAMP     in out n2 vb1 vb3 vdd 0 amita_amp
@@ -9,6 +11,8 @@ XFB      out fbx 0 amita_fb
 XBIAS    ibias ref trim0 trim1 trim2 alc pd vb1 vb3 n2 vns en rst vdd 0 amita_bias
 XREPLICA ref vb3 vdd 0 amita_replica
 XSERVO   in out ref vns en pd 0 vdd 0 amita_servo
+XCALSRC  in ibias 0 0 vdd 0 amita_calsrc
+XSLOPE   out ref ibias 0 0 0 0 0 0 cmp vdd 0 amita_slope
 XPD      in 0 photodiode
 
 * injection at the break

@@ -4,24 +4,23 @@
 .include $ROOT/bench/blocks.spice
 .include $ROOT/bench/fixture.spice
 
-XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
+XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita
 * a DC photocurrent idc, whose own shot noise the ideal source leaves out
 .param idc=0
 XPD  in 0 photodiode iph0={idc} acmag=1
 
 .control
-* transimpedance at 1 MHz
-ac dec 40 1e4 6e7
-let zt = mag(v(out) - v(ref))
-meas ac zt_1meg_ohm find zt at=1e6
-* output noise, photocurrent as input
+* One analysis only, since the calibration logic runs in the first analysis of a run.
+* The transimpedance is the output density over the input-referred one.
 noise v(out,ref) i.xpd.iph dec 40 1e4 6e7
-* input-referred density in A/rtHz, point by point since ac and noise share one grid
 setplot noise1
-let in_density = onoise_spectrum / ac1.zt
-wrdata noise.txt in_density
+let zt = onoise_spectrum / inoise_spectrum
+* meas takes no noise plot, and 1 MHz is a point of the grid
+let at_1meg = abs(frequency - 1e6) lt 1e3
+let zt_1meg_ohm = vecmax(zt * at_1meg)
+wrdata noise.txt inoise_spectrum
 setplot noise2
-let in_rms_na = onoise_total / ac1.zt_1meg_ohm * 1e9
+let in_rms_na = onoise_total / noise1.zt_1meg_ohm * 1e9
 print in_rms_na
 .endc
 .end

@@ -4,7 +4,7 @@
 .include $ROOT/bench/blocks.spice
 .include $ROOT/bench/fixture.spice
 
-XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
+XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita
 * pulse on a DC photocurrent idc
 .param idc=0
 XPD  in 0 photodiode iph0={idc} iph1={idc + 10u} delay=200n width=1u edge=1n

@@ -7,7 +7,7 @@
 * servo on, on a DC photocurrent idc
 .param alc=1
 .param idc=0
-XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
+XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita
 XPD  in 0 photodiode iph0={idc} acmag=1
 
 .control

@@ -3,7 +3,7 @@
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/blocks.spice
 
-* ramped supply, bias and trim
+* ramped supply, bias and trim, CLK stopped
 VDD  vdd 0 pwl(0 0 1u {vdd})
 IB   vdd ibias pwl(0 0 1u 10u)
 RB   vdd ibias 10meg
@@ -17,10 +17,15 @@ VALC valc 0 0
 VPD  vpd 0 0
 RALC valc alc 1k
 RPD  vpd pd 1k
+VCLK vclk 0 0
+VCAL vcal 0 0
+RCLK vclk clk 1k
+RCAL vcal cal 1k
+CDN  cal_done 0 20f
 CLO  out 0 1p
 CLR  ref 0 1p
 
-XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
+XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita
 XPD  in 0 photodiode
 
 .control

@@ -6,7 +6,7 @@
 
 * up at 50 ns, down at 450 ns, on a DC photocurrent idc
 .param idc=0
-XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
+XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita
 XPD  in 0 photodiode iph0={idc} iph1={idc + 10u} delay=50n width=399n edge=1n
 
 .control

@@ -5,7 +5,7 @@
 .include $ROOT/bench/fixture.spice
 
 .param alc=1 pd=1 pd_end=0 pd_at=2u
-XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita
+XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita
 XPD  in 0 photodiode
 
 .control
