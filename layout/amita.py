@@ -24,7 +24,7 @@ PLACEMENT = {
     'amita_fb': (-11.5, 15.36, 'y'),
     'amita_bias': (-12.0, -8.1, 'x'),
     'amita_replica': (115.8, 6.0, None),
-    'amita_servo': (-58.2, 0.0, 'y'),
+    'amita_servo': (-59.0, 0.0, 'y'),
 }
 
 # bus lines under the core, from the top, and the block columns that each joins

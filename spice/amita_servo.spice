@@ -27,10 +27,20 @@ XCK  VSS KD  VSS VSS sg13_lv_nmos w=20u l=20u ng=2     ; about 4.4 pF, filters t
 XMK  IN  KD  K   VSS sg13_lv_nmos w=2u l=16u           ; 1.55 uA, above 3 sigma of the dark offset at every corner
 XMKS K   EN  VSS VSS sg13_lv_nmos w=2u l=0.13u         ; stacked switch, keeps the leakage off IN
 
+* prefilter input
+* While the servo is off the chain hangs on REF, because on OUT its distributed
+* RC would leave a slow tail on every step.
+XMEP ENB EN  VDD VDD sg13_lv_pmos w=0.3u l=1u          ; EN inverted for the gates, long for leakage
+XMEN ENB EN  VSS VSS sg13_lv_nmos w=0.3u l=1u          ; long as well, so neither state leaks
+XTON O0  EN  OUT VSS sg13_lv_nmos w=1u l=0.13u         ; 1 um to conduct at REF's 0.48 V at slow_cold, 1.7 fF on OUT with XTOP while open
+XTOP O0  ENB OUT VDD sg13_lv_pmos w=1u l=0.13u         ; takes over above 0.5 V, where the NMOS fades
+XTRN O0  ENB REF VSS sg13_lv_nmos w=0.3u l=0.13u       ; only holds the chain, and power-down takes it to VSS with REF
+XTRP O0  EN  REF VDD sg13_lv_pmos w=0.3u l=0.13u       ; minimum, no current flows through it
+
 * prefilter ahead of the integrator, about 6 us
 * RO is drawn in eight pieces so that its own capacitance is spread along it
 * and only the first piece loads OUT.
-XRO0 OUT O1  VSS rhigh w=0.5u l=50u                    ; eight pieces, about 1.2 MOhm
+XRO0 O0  O1  VSS rhigh w=0.5u l=50u                    ; eight pieces, about 1.2 MOhm
 XRO1 O1  O2  VSS rhigh w=0.5u l=50u
 XRO2 O2  O3  VSS rhigh w=0.5u l=50u
 XRO3 O3  O4  VSS rhigh w=0.5u l=50u
