@@ -1,7 +1,12 @@
-* AMITA ac on the drawn macro: closed-loop transimpedance, bandwidth and peaking of the front end without the calibration
+* AMITA ac on the drawn macro: transimpedance, bandwidth and peaking of the front end without the calibration
 
 .include $ROOT/bench/photodiode.spice
-.include $ROOT/bench/blocks.spice
+.include $ROOT/spice/amita_frontend.spice
+.include $ROOT/spice/amita_amp.spice
+.include $ROOT/spice/amita_fb.spice
+.include $ROOT/spice/amita_bias.spice
+.include $ROOT/spice/amita_replica.spice
+.include $ROOT/spice/amita_servo.spice
 .include $ROOT/bench/fixture.spice
 
 XDUT in out ref ibias trim0 trim1 trim2 alc pd vdd 0 amita

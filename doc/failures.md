@@ -243,3 +243,33 @@ The shot noise of a source at a few microamperes falls below 2qI only with a deg
 
 With the servo present, the model bench's block deck measured REF's noise with the amplifier open and its OUT swinging about 2,000 times IN, and the servo's prefilter (2.4 MOhm and 2.4 pF between OUT and REF) carried that swing into REF. The fitted REF noise rose, and the model's input noise read 47.7 nA at fast against the transistors' 16.5 nA (CI run of commit 672eb3b, where no row gates it).
 In the block deck the servo's REF pin now sits on a node joined to REF at DC through 1 MH and held at AC ground, and the model's noise is 17.4 nA against 16.5 nA at fast again (`signoff sim` of the model bench).
+
+## A CAL edge during a calibration broke the phases
+
+The first logic restarted a calibration on any synchronised CAL edge. An edge that landed while the integrators were connected raised az and dropped integ on the same clock edge, and flip could change while integ was still high. The logic testbench's slope model flagged both ("integ fell with no y1 sample", "flip changed between y1 and y2").
+A CAL edge during a calibration is now held and acts at the end of the current half-period, where az is high and integ low in every half. An edge while idle still starts at once, so a restart waits at most 480 ns.
+
+## Holding the servo by cutting the integrator's tail
+
+Pulling the tail's gate to VSS stopped the integrator's pair at once, but the mirror's output device kept sourcing about 1.35 nA from the charge left on its gate, and VI rose 1.35 mV in 20 us at tt (scratch deck of the schematic).
+The hold now shorts the prefilter's two outputs OF and RF, so the pair and the mirror stay balanced and no net current reaches VI. VI then moves by -19 to +11 uV over 20 us at dark.
+
+## Parking the servo's integrator in power-down
+
+VI must rest within about 30 mV of its dark level while the IP is powered down, so that the servo settles within 1 ms of a wake with ALC high. A PMOS source follower in its own well, at 3 to 30 nA, gave the park level, but its drain-to-well leakage took over at 125 C and moved the level 0.45 to 0.7 V too far at slow. An NMOS pair into a PMOS mirror replaced it. Its first version left a node floating and drew about 1 uA with ALC low, and a shared power-down switch and a pull-up of the reference chain fixed both. Drawn as 24 fingers of 3 um instead of 6 of 12 um, the pair's weak-inversion step moved by -33 mV and the extracted wake at slow_cold took 1.25 ms. A narrower mirror input device brought the worst corner back to 0.62 ms.
+
+## The servo's and the bias block's new columns collided in the macro
+
+The servo's port spine gained four columns and the bias block's three. The servo's PD column then landed on the bias block's VNS column at the bus, and LVS of the macro reported PD shorted to VNS, with an M3.b spacing error beside it. The servo moved 3.2 um left, which adds 3.2 um to its IN wire.
+
+## The calibration's integrators lost the falling half
+
+In the first slope block the integrators' switches opened in about 0.1 ns, and the charge left on Ci depended on the tracking resistance of OUT against REF, so the transfers of the falling half went missing. At slow_cold the symmetric RC edges were then too slow for AZ to close within its three clocks, which left +290 uV a half. The switch drivers now close fast and open in about 10 ns (scratch decks of the slope block with a programmed OUT).
+
+## The calibration's comparator read 1 every time
+
+A StrongARM latch placed on the integrators' outputs kicked about 10 mV back onto those high-impedance nodes and flipped every decision. A static preamplifier then loaded OI1 and OI2 unequally, a -60 uV offset in their difference. The comparator is now a cascoded PMOS pair into replica-balanced stages, and a latch that follows while STROBE is high. A static offset of about 20 to 60 uV remains in nominal runs, so it still reads high for a tail of -0.02% of the step at two periods a bit.
+
+## The slope block's bias and latch at power-up
+
+The park switch kicked the integrators' common-mode line VCM and left 50 uV/ns of drift at y1, so VPK now has a leg of its own. The operating point found the output latch metastable and drawing 40 uA, so the latch is reset while ACTIVE is low. The half-finger tap of the IBIAS reference gave 17% less current at slow_cold through the narrow-width effect, so the tap is a whole finger.
