@@ -21,12 +21,18 @@ DEVICES = {
     'CK':  ('nmos', 'VSS', 'KD', 'VSS', 20.0, 20.0, 2),
     'MK':  ('nmos', 'IN', 'KD', 'K', 2.0, 16.0, 1),
     'MKS': ('nmos', 'K', 'EN', 'VSS', 2.0, 0.13, 1),
-    'MEP': ('pmos', 'ENB', 'EN', 'VDD', 0.3, 1.0, 1),
-    'MEN': ('nmos', 'ENB', 'EN', 'VSS', 0.3, 1.0, 1),
-    'TON': ('nmos', 'O0', 'EN', 'OUT', 1.0, 0.13, 1),
-    'TOP': ('pmos', 'O0', 'ENB', 'OUT', 1.0, 0.13, 1),
-    'TRN': ('nmos', 'O0', 'ENB', 'REF', 0.3, 0.13, 1),
-    'TRP': ('pmos', 'O0', 'EN', 'REF', 0.3, 0.13, 1),
+    'MHP': ('pmos', 'HOLDB', 'HOLD', 'VDD', 0.3, 1.0, 1),
+    'MHN': ('nmos', 'HOLDB', 'HOLD', 'VSS', 0.3, 1.0, 1),
+    'MGA': ('pmos', 'RUNB', 'EN', 'VDD', 0.3, 1.0, 1),
+    'MGB': ('pmos', 'RUNB', 'HOLDB', 'VDD', 0.3, 1.0, 1),
+    'MGC': ('nmos', 'RUNB', 'EN', 'GN', 0.3, 1.0, 1),
+    'MGD': ('nmos', 'GN', 'HOLDB', 'VSS', 0.3, 1.0, 1),
+    'MRP': ('pmos', 'RUN', 'RUNB', 'VDD', 0.3, 1.0, 1),
+    'MRN': ('nmos', 'RUN', 'RUNB', 'VSS', 0.3, 1.0, 1),
+    'TON': ('nmos', 'O0', 'RUN', 'OUT', 1.0, 0.13, 1),
+    'TOP': ('pmos', 'O0', 'RUNB', 'OUT', 1.0, 0.13, 1),
+    'TRN': ('nmos', 'O0', 'RUNB', 'REF', 0.3, 0.13, 1),
+    'TRP': ('pmos', 'O0', 'RUN', 'REF', 0.3, 0.13, 1),
     'MO1': ('nmos', 'VOA', 'OF', 'C', 2.0, 100.0, 1),
     'MO2': ('nmos', 'VI', 'OF', 'VOA', 8.0, 1.0, 1),
     'MR1': ('nmos', 'VRA', 'RF', 'C', 2.0, 100.0, 1),
@@ -114,8 +120,8 @@ CAPS = {
 # OUT and IN stay in the two lowest rows, beside the spine.
 ROWS = [
     'resistors',
-    [[(('SO', 'TON', 'TRN', 'MK', 'MKS', 'MKD', 'MW5', 'MW4', 'MW3', 'MW2', 'MW1', 'MTA', 'MTB'), 'plain')]],
-    [[(('TOP', 'TRP'), 'plain')],
+    [[(('SO', 'TON', 'TRN', 'MRN', 'MGC', 'MGD', 'MHN', 'MK', 'MKS', 'MKD', 'MW5', 'MW4', 'MW3', 'MW2', 'MW1', 'MTA', 'MTB'), 'plain')]],
+    [[(('TOP', 'TRP', 'MGA', 'MGB', 'MRP', 'MHP'), 'plain')],
      [(('MS',), 'fingers')],
      [(('SG', 'SI', 'MD', 'MDC'), 'plain'), (('MPR', 'MPT', 'MPK'), 'matched'), (('ML1', 'ML2'), 'mirrored')]],
     [[(('MTX', 'MDN'), 'plain'), (('MB2', 'MB1'), 'matched'), (('MB4', 'MB3'), 'matched')]],
@@ -123,8 +129,8 @@ ROWS = [
     [[(('MO2', 'MR2'), 'matched'), (('MNT',), 'plain'), (('CK',), 'plain')]],
     [[(('MQ', 'MQR', 'MTQ', 'MNC', 'MNG'), 'plain')]],
     [[(('CG',), 'plain')], [(('MPC', 'MP1'), 'plain')]],
-    [[(('CP',), 'plain')], [(('MCB',), 'plain'), (('SW1', 'SPC', 'MEP', 'SRA', 'MPA', 'MPB', 'SIP'), 'plain')]],
-    [[(('MEN', 'SH', 'SNT', 'SKD', 'SDN', 'SZ', 'MNA', 'MNB', 'MZ', 'MA', 'MB'), 'plain')]],
+    [[(('CP',), 'plain')], [(('MCB',), 'plain'), (('SW1', 'SPC', 'SRA', 'MPA', 'MPB', 'SIP'), 'plain')]],
+    [[(('SH', 'SNT', 'SKD', 'SDN', 'SZ', 'MNA', 'MNB', 'MZ', 'MA', 'MB'), 'plain')]],
 ]
 
 # the integrator pair, one above the other, sources at the spine end
@@ -134,9 +140,10 @@ PAIR = ('MR1', 'MO1')
 CHAINS = [('RO0', 'RO1', 'RO2', 'RO3', 'RO4', 'RO5', 'RO6', 'RO7'),
           ('RR0', 'RR1', 'RR2', 'RR3', 'RR4', 'RR5', 'RR6', 'RR7')]
 
-# spine columns on Metal3, nearest the rows first, with VSS between IN and OUT as a shield
-NETS = ['IN', 'VSS', 'OUT', 'O0', 'VDD', 'VI', 'G', 'F', 'S', 'VPC', 'VNT', 'KD', 'W1', 'WR', 'X', 'DN', 'D',
-        'C', 'VOA', 'VRA', 'OF', 'RF', 'CA', 'CB', 'SV', 'RA', 'NZ', 'HOLD', 'EN', 'PD', 'VNS', 'REF', 'ENB']
+# spine columns on Metal3, nearest the rows first, with VSS between IN and OUT as a shield and O0 far from OUT
+NETS = ['IN', 'VSS', 'OUT', 'RUN', 'VDD', 'VI', 'G', 'F', 'S', 'VPC', 'VNT', 'KD', 'W1', 'WR', 'X', 'DN', 'D',
+        'C', 'VOA', 'VRA', 'OF', 'RF', 'CA', 'CB', 'SV', 'RA', 'NZ', 'HOLD', 'EN', 'PD', 'VNS', 'REF', 'RUNB',
+        'O0', 'HOLDB']
 PORTS = ['IN', 'OUT', 'REF', 'VNS', 'EN', 'PD', 'HOLD', 'VDD', 'VSS']
 
 UNIT_GAP = 0.3
@@ -249,8 +256,12 @@ def draw_row(segments, y):
             risers.setdefault(net, {}).setdefault(group[(index, strip)], (index, strip))
     track_nets = [net for net in risers if net in column or len(risers[net]) > 1]
     track_nets += [unit['body'] for unit in units if unit['segment'] and unit['body'] not in track_nets]
-    # IN on the lowest track and OUT and O0 on the highest, so that the other tracks keep them apart
-    track_nets = sorted(dict.fromkeys(track_nets), key=lambda net: (net in ('OUT', 'O0'), net != 'IN', rank(net), net))
+    # IN on the lowest track and OUT, RUN and O0 on the highest, so that the other tracks keep IN from OUT
+    # RUN is put between OUT and O0 because O0 hangs on REF while the servo is off or held,
+    # and OUT's edges coupled into O0 would reach REF as a short tail.
+    top = ('OUT', 'RUN', 'O0')
+    track_nets = sorted(dict.fromkeys(track_nets),
+                        key=lambda net: (top.index(net) + 1 if net in top else 0, net != 'IN', rank(net), net))
     track = {net: y + tap_height + 0.5 + TRACK_PITCH * index for index, net in enumerate(track_nets)}
     y_active = y + tap_height + 0.5 + TRACK_PITCH * len(track_nets) + 0.2
 

@@ -28,14 +28,21 @@ XMK  IN  KD  K   VSS sg13_lv_nmos w=2u l=16u           ; 1.55 uA, above 3 sigma 
 XMKS K   EN  VSS VSS sg13_lv_nmos w=2u l=0.13u         ; stacked switch, keeps the leakage off IN
 
 * prefilter input
-* While the servo is off the chain hangs on REF, because on OUT its distributed
-* RC would leave a slow tail on every step.
-XMEP ENB EN  VDD VDD sg13_lv_pmos w=0.3u l=1u          ; EN inverted for the gates, long for leakage
-XMEN ENB EN  VSS VSS sg13_lv_nmos w=0.3u l=1u          ; long as well, so neither state leaks
-XTON O0  EN  OUT VSS sg13_lv_nmos w=1u l=0.13u         ; 1 um to conduct at REF's 0.48 V at slow_cold, 1.7 fF on OUT with XTOP while open
-XTOP O0  ENB OUT VDD sg13_lv_pmos w=1u l=0.13u         ; takes over above 0.5 V, where the NMOS fades
-XTRN O0  ENB REF VSS sg13_lv_nmos w=0.3u l=0.13u       ; only holds the chain, and power-down takes it to VSS with REF
-XTRP O0  EN  REF VDD sg13_lv_pmos w=0.3u l=0.13u       ; minimum, no current flows through it
+* The chain hangs on REF while the servo is off or held, because on OUT its distributed
+* RC would leave a slow tail on every step, and a held servo would join OUT to REF
+* through both chains.
+XMHP HOLDB HOLD VDD VDD sg13_lv_pmos w=0.3u l=1u       ; HOLD inverted, long for leakage like the rest
+XMHN HOLDB HOLD VSS VSS sg13_lv_nmos w=0.3u l=1u       ; long as well, so neither state leaks
+XMGA RUNB EN  VDD VDD sg13_lv_pmos w=0.3u l=1u         ; NAND, RUNB low only while EN is high and HOLD low
+XMGB RUNB HOLDB VDD VDD sg13_lv_pmos w=0.3u l=1u       ; a held servo keeps RUNB high
+XMGC RUNB EN  GN  VSS sg13_lv_nmos w=0.3u l=1u         ; series pair, slow is fine since EN and HOLD are static
+XMGD GN  HOLDB VSS VSS sg13_lv_nmos w=0.3u l=1u        ; long, the stack leaks less than one device
+XMRP RUN RUNB VDD VDD sg13_lv_pmos w=0.3u l=1u         ; RUN for the NMOS to OUT and the PMOS to REF
+XMRN RUN RUNB VSS VSS sg13_lv_nmos w=0.3u l=1u         ; long for leakage
+XTON O0  RUN OUT VSS sg13_lv_nmos w=1u l=0.13u         ; 1 um to conduct at REF's 0.48 V at slow_cold, 1.7 fF on OUT with XTOP while open
+XTOP O0  RUNB OUT VDD sg13_lv_pmos w=1u l=0.13u        ; takes over above 0.5 V, where the NMOS fades
+XTRN O0  RUNB REF VSS sg13_lv_nmos w=0.3u l=0.13u      ; only holds the chain, and power-down takes it to VSS with REF
+XTRP O0  RUN REF VDD sg13_lv_pmos w=0.3u l=0.13u       ; minimum, no current flows through it
 
 * prefilter ahead of the integrator, about 6 us
 * RO is drawn in eight pieces so that its own capacitance is spread along it
