@@ -119,6 +119,7 @@ def _design_deck(title, root, folder, logic, params, body):
 {deck.design(root, folder, deck.netlist_path(), logic)}
 .include {root}/bench/photodiode.spice
 .include {root}/bench/fixture.spice
+.include {root}/bench/calpins.spice
 .param idc=0
 {deck.parameters(params)}
 XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita

@@ -246,6 +246,7 @@ def loop_deck(root, folder):
 {deck.design(root, folder, _netlist())}
 .include {root}/bench/photodiode.spice
 .include {root}/bench/fixture.spice
+.include {root}/bench/calpins.spice
 
 XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita
 XPD  in 0 photodiode acmag=1

@@ -3,6 +3,7 @@
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/blocks.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/calpins.spice
 
 XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita
 XPD  in 0 photodiode

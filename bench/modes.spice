@@ -3,6 +3,7 @@
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/blocks.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/calpins.spice
 
 * ALC high from the operating point, ALC low from 20 us, PD high from 40 us
 .param alc=1 alc_end=0 alc_at=20u pd=0 pd_end=1 pd_at=40u

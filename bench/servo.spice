@@ -3,6 +3,7 @@
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/blocks.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/calpins.spice
 
 * servo on, on a DC photocurrent idc
 .param alc=1

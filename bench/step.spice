@@ -3,6 +3,7 @@
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/blocks.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/calpins.spice
 
 * up at 50 ns, down at 450 ns, on a DC photocurrent idc
 .param idc=0

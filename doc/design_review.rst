@@ -5,8 +5,10 @@ The plan was reviewed before design work by hand calculation of concrete failing
 Each row gives the case, how bad it is, what changed, and the bench or run that now covers it.
 Rows 1 to 7 come from the first round. Row 8 comes from a second reading of the plan against the specification.
 Rows 9 to 13 come from a review of the rules for the corners, and rows 14 to 18 from measurements of the first cut away from typical.
-Rows 19 to 23 come from the review of the plan's later steps, the ambient-light servo with power-down and the dipole calibration mode, and rows 24 to 28 from the review of the resized calibration mode. The calibration mode is not built yet, so its rows name the rows and tests that will cover it.
+Rows 19 to 23 come from the review of the plan's later steps, the ambient-light servo with power-down and the dipole calibration mode, and rows 24 to 28 from the review of the resized calibration mode.
 Rows 29 to 36 are failing cases met while the servo and power-down were designed, each measured on a scratch deck of the schematic before its fix.
+Rows 37 to 40 come from running the landed servo and power-down outside CI and from a first trial of d_cosim. Rows 41 to 48 of that review cover the four-stage core and the differential version, which are not built, and are not listed here.
+Rows 49 to 53 are failing cases met while the calibration was built, each measured before its fix.
 
 .. list-table::
    :header-rows: 1
@@ -111,12 +113,12 @@ Rows 29 to 36 are failing cases met while the servo and power-down were designed
      - Calibration by one-bit votes of the rising edges less the falling edges. With 1 mV of comparator offset and 0.255 mV rms of noise on each difference, a tail of 7.8 uV moves the expected vote by about 1e-5 a pair, so every vote reads the same and the search ends at code 0 or 7.
      - misses the calibration's purpose
      - The difference y2 - y1 is accumulated linearly by a butterfly switch and an offset-compensated switched-capacitor integrator in the order y1, y2, y2, y1, and the comparator reads the sum once a bit.
-     - not built yet (calibration mode); the calibration row at every corner and over mismatch, on the model with the logic through d_cosim
+     - cal_tail_excess and cal_tail_excess_alc rows at every corner on transistors (noise-free, two periods a bit); the noise-limited record on the model is not built yet and stands in signoff/pending
    * - 20
      - At tt the codes that the search visits leave tails of 1 to 12 uV, so 32 pairs a bit give z of at most 0.3 and about 40% of calibrations end 24 to 42 times worse than code 4.
      - misses the calibration row and its time
      - The number of periods is sized for z of at least 3 at the code next to the best at the noisiest corner, OUT is low-passed near 10 MHz ahead of the sampler, the sampler's kT/C is counted and the calibration time is stated.
-     - not built yet (calibration mode); the calibration row and its printed time
+     - the printed cal_periods row (calnoise bench) and the calibration time in the datasheet; the model record is not built yet
    * - 21
      - A PMOS source can only pull OUT down while the dark offset has either sign, and a plainly degenerated source with a fixed weak-inversion tail spreads the servo's unity-gain frequency about twelvefold, so a 2 us pulse droops 4.4% or 100 Hz flicker is cut by only 4.5 dB.
      - misses the offset, droop or flicker budget
@@ -131,32 +133,32 @@ Rows 29 to 36 are failing cases met while the servo and power-down were designed
      - The calibration logic has no reset, so at power-up with CLK stopped its flops come up at random. The calibration sink can be on, a random code can drive the trim leg, and CAL_DONE is X in Icarus.
      - misses every row at start-up, and the reset test
      - A power-on reset from the bias block, ORed with PD, clears the logic to the sink off, the code from the TRIM pins and CAL_DONE low.
-     - not built yet (calibration mode); the start-up row with the logic present, and the Icarus reset test
+     - startup row with the logic present and CLK stopped, logic_reset row (Icarus), and the calibration bench, whose transient starts with RST high
    * - 24
      - With ALC high during a calibration the servo centres the calibration square wave, so OUT swings 50 mV about REF and the servo's droop between y1 and y2 reverses with each edge like a tail.
      - misses the resolution row with ALC high
      - The servo's integrator is held during a calibration, and the ambient under which a calibration is valid is stated.
-     - not built yet (calibration mode); the calibration row with ALC high and ambient present
+     - cal_tail_excess_alc row (ALC high, 20 uA) at every corner
    * - 25
      - y1 and y2 entering the integrator as separate packets of about 97 mV and 2 mV leave a finite-gain error of about 95 uV a period with a 60 dB OTA, a false tail larger than any tail at tt.
      - misses the resolution row
      - y2 - y1 is formed on the sampling capacitor, and the integrator's gain over its capacitor ratio is at least 2N.
-     - not built yet (calibration mode); the calibration row on transistors and on the model
+     - cal_tail_excess rows on transistors; the integrators reach A/G of 1,160 to 3,050, short of 2N for the logic's N (see the design description), and the model record is not built yet
    * - 26
      - A code multiplexer that follows the logic only once CAL_DONE is high leaves the pins' code 4 on the trim leg at every trial, so the search ends at code 7.
      - the calibration does not search
      - The logic's code register drives the trim leg from the synchronised CAL edge on.
-     - not built yet (calibration mode); the transistor calibration at every corner and the logic's bench
+     - logic_bench row (sel high from the synchronised CAL edge) and the calibration bench's trial codes at every corner
    * - 27
      - The servo's 20 fF on IN, a 10 fF calibration sink and a 20 fF track-and-hold add 0.074 dB to the 0.87 dB of peaking at slow_lowrc, past the project's 0.9 dB margin row.
      - breaks a met row
      - The calibration's parts sit behind switches open while idle, at most about 5 fF each on IN and OUT.
-     - peaking_margin row; not built yet for the calibration parts
+     - peaking_margin row with the calibration present and idle, on the schematic of the calibration parts with estimated wire loads; the macro's extraction waits for their layout
    * - 28
      - The noise a period leaves out the hold capacitor's kT/C, so N of 4,000 periods gives z of 2.0 rather than 3.
      - misses the calibration time or its confidence
      - Every sampled kT/C is counted, and N and the calibration time are derived again.
-     - not built yet (calibration mode); the printed calibration time and the model record
+     - cal_periods row (kT/C of 0.1 pF counted at each corner's temperature) and the calibration time in the datasheet; the model record is not built yet
    * - 29
      - The integrator's NMOS pair at 2.6 nA a side, 10 by 20 um, has an Early voltage near 3 V, so the integrator's gain is about 80 and the residual offset moves 3 mV between dark and 50 uA.
      - misses the offset budget with ambient
@@ -197,3 +199,48 @@ Rows 29 to 36 are failing cases met while the servo and power-down were designed
      - misses the plan's leakage budget
      - A switch in series at the sink's source, off with ALC low: 0.16 nA. The source MS still leaks about 2.9 nA at slow (see the datasheet).
      - servo off-state leakage, printed in the datasheet from a scratch deck
+   * - 37
+     - PD falls with ALC high at dark: OUT sits 12 to 17 mV above REF for about 2 ms and comes within 1 mV after 3.01 ms at tt and 3.07 ms at slow_cold, because the off state holds the integrator at VDD and after wake it crawls through the dead zone below VDD.
+     - misses the wake budget with ALC high
+     - In power-down VI is parked near its dark level by a weak-inversion step under VDD that tracks the regulation pair's shift.
+     - pd_wake_alc row at every corner
+   * - 38
+     - PD high at slow_cold: the operating point fails gmin and source stepping in the wake and modes benches and ngspice falls back to a transient, because some servo and bias nodes have no defined level in power-down.
+     - voids the power-down figures at slow_cold
+     - Every servo and bias node gets a rail or a defined level with PD high (N3 and FD in the core stay undefined, and the operating point converges without them).
+     - wake, wake_alc and modes benches at every corner with no fallback note
+   * - 39
+     - With ALC low the DC input range at slow_cold fell from 20 to 10 uA when the servo was added.
+     - halves a datasheet figure
+     - The cause was the servo's prefilter hanging on OUT (row 49). With the chain on REF while the servo is off, 15 uA settles in 21.8 ns at slow_cold.
+     - make input-range, recorded in the datasheet
+   * - 40
+     - d_cosim runs in the first analysis of an ngspice run only and reads its outputs as 0 in an operating point, so a logic output that idles high would differ between transient and ac benches.
+     - every row of a bench with several analyses
+     - Every output of the logic idles low. The noise and modes decks now hold one analysis each, and the calibration's transient skips the operating point and starts from one computed in a run of its own.
+     - logic_reset row, and every bench with the logic present
+   * - 49
+     - The servo's prefilter hangs on OUT in every mode. Its distributed RC draws a current that decays over microseconds, and the loop's rising output impedance turns it into a 30 ns tail of +0.068% at tt, the same at every code, which pushed the best code to the end of the range at four corners.
+     - defeats the trim and the calibration with ALC low
+     - The chain's input sits on REF while the servo is off (and while it is held), through a pair of transmission gates.
+     - make trim, and the step bench's tails in the design description
+   * - 50
+     - The servo's hold shorts OF to RF while the chain is on OUT, which joins OUT to REF through 2.4 MOhm. The calibration's 100 mV square wave then moves REF with the sign of each edge, like a tail, and at tt with ALC high the search read a negative tail at code 4 where the step bench shows +0.06%.
+     - misses the calibration with ALC high
+     - HOLD also moves the chain's input to REF.
+     - cal_tail_excess_alc row at every corner
+   * - 51
+     - The integrators' folded-cascode op-amps reach 47 to 56 dB with their outputs near VCM (0.31 to 0.40 V), so A/G is 1,160 to 3,050 with G of 0.2, which serves N up to about 580 periods a bit against the logic's 8,960.
+     - costs z in the noise-limited calibration
+     - Not fixed: a two-stage op-amp or a current-mirror op-amp is the next step, with the calibration drawn.
+     - signoff/pending (amita_slope)
+   * - 52
+     - The comparator keeps a static offset of about 20 to 60 uV in nominal runs, so at two periods a bit it reads a tail of -0.02% of the step as positive.
+     - costs resolution on transistors
+     - Not fixed: an auto-zeroed preamplifier is the next step.
+     - cal_tail_excess rows at every corner
+   * - 53
+     - A CAL edge during a calibration restarted it at once, so az could rise and integ fall on the same clock edge, and flip could change while integ was high.
+     - corrupts a transfer
+     - A CAL edge during a calibration acts at the end of the current half-period.
+     - logic_bench row

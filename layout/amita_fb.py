@@ -8,7 +8,7 @@ from drawing import Drawing  # noqa: E402
 
 # devices, sizes in um
 RF = {'w': 1.0, 'l': 38.5}
-CF = {'side': 11.13}
+CF = {'side': 11.18}
 
 CAP_GAP = 1.2
 TAP_GAP = 1.0

@@ -5,23 +5,27 @@ A 10 kOhm rppd resistor with a 0.19 pF cap_cmim closes a shunt-feedback loop aro
 The amplifier has no compensation capacitor. Its stages feed forward so that each zero cancels a pole, which leaves one dominant pole and the gain of three stages without stacked devices.
 The output is read against REF, a replica of the input stage.
 With ALC high, an ambient-light servo takes the DC photocurrent off IN so that OUT rests at REF, and PD high powers the IP down.
+A rising edge on CAL starts a dipole calibration: on-chip logic steps a 10 uA sink at IN, accumulates the slow tail of the output's steps, searches the 3-bit trim code, raises CAL_DONE and holds the code until PD or the next CAL. Without a calibration the TRIM pins set the code.
 
 ```
                  +----------[ Rf || Cf ]------------+
                  |                                  |
    photodiode    |   +-------------------------+    |
-   (bench) ------+-->| IN  amita_amp       OUT |----+----> OUT (1 pF next stage)
-                     +-------------------------+
-                          ^ VB1   ^ VB3   ^ N2 (trim leg)
-   IBIAS ------> [ amita_bias ] --+-------+
-   TRIM[2:0] --->      ^ REF
-                       |
-   ALC, PD ----->      |                 VNS, EN
-                 [ amita_replica ] <-- VB3 -----------------> REF (1 pF next stage)
-                                                         |
-                 [ amita_servo ] <-- OUT, REF, VNS, EN, PD
-                        |
-                        +--> current into IN, taking the DC photocurrent off it
+   (bench) ------+-->| IN  amita_amp       OUT |----+------------> OUT (1 pF next stage)
+                 |   +-------------------------+    |
+                 |        ^ VB1   ^ VB3   ^ N2      |
+   IBIAS ------> [ amita_bias ] --+-------+         |
+   ALC, PD ----->   |  ^ T[2:0]   RST               |
+                    |  |           |                |
+   TRIM[2:0] -> [ amita_calmux ] <-+- CODE, SEL --- | -----+
+                    |                 CAL_DONE <----|----+ |
+                 [ amita_replica ] --------------------------------> REF (1 pF next stage)
+                                                    |    | |
+                 [ amita_servo ] <-- OUT, REF, HOLD |    | |
+                 [ amita_calsrc ] <-- SINK  (sink at IN) | |
+                 [ amita_slope ] <-- OUT, REF, phases    | |
+                        |  CMP                           | |
+   CLK, CAL -------> [ amita_cal logic, d_cosim ] -------+-+
 ```
 
 ## Results
@@ -92,7 +96,7 @@ The corners are those of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, 
 
 ## Running it
 
-The project needs the `signoff` command of this machine, ngspice 45 with the kit's OSDI models, OpenVAF, KLayout with its Python module, Python 3 with numpy, scipy and pytest (matplotlib too for `make curves`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the `signoff` command of this machine, ngspice 45 with the kit's OSDI models and its d_cosim bridge to Icarus Verilog (ivlng), Icarus Verilog (iverilog, vvp), Yosys and OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`, OpenVAF, KLayout with its Python module, Python 3 with numpy, scipy and pytest (matplotlib too for `make curves`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ```
 make sim         # the whole circuit at typical, from the bench current (pulse bench, tt)
@@ -101,8 +105,9 @@ make layout      # draws every block from layout/, then the macro, into build/la
 make layout-blocks # draws the blocks alone, as the faults do
 make layout-png  # writes doc/amita_amp_layout.png and doc/amita_layout.png
 make model       # compiles model/amita.va into build/model/amita.osdi
+make rtl         # compiles rtl/amita_cal.sv for the top's d_cosim instance
 make doublets    # pole-zero fit of the openloop bench at the five corners
-make trim        # step bench at trim codes 0 to 7, at tt and slow
+make trim        # step bench at trim codes 0 to 7, at the five corners and over 10 mismatch samples at tt
 make crossings   # each block's shortest benches at the crossings of bench/crossings.toml
 make sizing      # stage currents set in nested order from the openloop bench, tt, schematic
 make curves      # the datasheet's curves into doc/, and the supply rejection at every corner
@@ -110,7 +115,7 @@ make offset      # output offset at dark over 30 mismatch samples at tt
 make input-range # step bench over 0 to 30 uA of DC photocurrent at every corner
 ```
 
-`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout or OpenVAF is missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit f076285 with an empty HOME took 14 min 24 s on 8 cores.
+`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD or the flow scripts are missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit f076285 with an empty HOME took 14 min 24 s on 8 cores.
 While designing, one bench at one corner is run with `signoff sim signoff/amita.toml BENCH --corner tt`.
 
 ## Ports
@@ -124,33 +129,41 @@ While designing, one bench at one corner is run with `signoff sim signoff/amita.
 | TRIM0, TRIM1, TRIM2 | static logic | VSS or VDD | trim code, TRIM2 the most significant bit |
 | ALC | static logic | VSS or VDD | high turns the ambient-light servo on |
 | PD | static logic | VSS or VDD | high powers the IP down |
+| CLK | digital input | 50 MHz | calibration clock, needed from the CAL edge until CAL_DONE, may stop otherwise |
+| CAL | digital input | rising edge | starts a calibration, or restarts one at the end of the current half-period |
+| CAL_DONE | digital output | VSS or VDD | high once the calibrated code drives the trim leg, low after PD or a new CAL |
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply |
 
 | ALC | PD | mode |
 | --- | --- | --- |
 | low | low | DC-coupled front end, OUT at REF plus 10 mV per uA of all photocurrent |
 | high | low | servo on: 0 to 50 uA of DC and slow photocurrent taken off IN, OUT at REF within 2 mV at dark, a 2 us pulse drooping at most 0.17% |
-| either | high | powered down: IBIAS shunted to VSS, gate lines at their rails, OUT and REF at VSS, 23 nA at tt |
+| either | high | powered down: IBIAS shunted to VSS, gate lines at their rails, OUT and REF at VSS, the calibration logic reset |
+
+A calibration runs in either ALC mode. With ALC high the servo is held while it runs. The calibrated code replaces the TRIM pins' code from the synchronised CAL edge until PD or the next CAL.
 
 ## Files
 
 | folder | contents |
 | --- | --- |
-| spice/ | one block a file: amita_amp, amita_fb, amita_bias, amita_replica, amita_servo, and the top amita |
+| spice/ | one block a file: amita_amp, amita_fb, amita_bias, amita_replica, amita_servo, the calibration's amita_calsrc, amita_slope and amita_calmux, the top amita, and amita_frontend, the top as drawn in the macro |
+| rtl/ | the calibration logic amita_cal in SystemVerilog |
+| flow/ | the OpenROAD flow script of the logic, its configuration, constraints and hooks |
 | layout/ | one klayout.db script a block, the assembled macro (amita.py), and their shared drawing helpers |
-| bench/ | plain ngspice decks, one a bench, the photodiode bench model, the headroom command and the crossing corners |
-| amita/ | the sizing tool (pole-zero fitter, doublet table, nested current search), the model bench, the finger map of extracted blocks, and the offset, input range and curve scripts |
+| bench/ | plain ngspice decks, one a bench, the photodiode bench model, the headroom command, the crossing corners and the trim sweep's configuration |
+| amita/ | the sizing tool (pole-zero fitter, doublet table, nested current search), the model bench, the calibration bench, the finger map of extracted blocks, the design's include lines for command decks, and the offset, input range, trim, calibration-noise and curve scripts |
 | model/ | the Verilog-A model of the front end |
 | signoff/ | the models configuration, one analog configuration for each drawn block and for the macro, the copies of the locked limits, and the pending list |
-| tests/ | unit tests of the sizing tool, the model fits, the finger map and the offset and input range scripts, their cases, and the planted faults |
+| tests/ | unit tests of the Python scripts, their cases, the logic's testbench and reset test (tests/logic), and the planted faults |
 | doc/ | the design description, the datasheet and its curves, the port note, the design review table, the design failures and the layout pictures |
 
-The benches share bench/fixture.spice. It feeds the circuit from {vdd}, drives IBIAS from 10 uA with 10 MOhm in parallel, the TRIM pins through 1 kOhm at the held code (the deck parameter `trim`, 4) and ALC and PD through 1 kOhm (the parameters `alc` and `pd`, both 0), and loads OUT with `cload` (1 pF) and REF with 1 pF. Every deck drives IN from the photodiode bench model with 1 ns edges, whose capacitance is `cpd` (1 pF). The _loads rows sweep both, and the step, pulse and noise benches take a DC photocurrent `idc` under their signal, for `make input-range` and the servo's rows on 50 uA.
-Each deck that instantiates the top cell includes bench/blocks.spice, the schematics of amita and its blocks, and signoff replaces the blocks that a configuration lists, so that the same deck runs the drawn blocks in every configuration.
-The startup deck ramps the supply, the bench current and the TRIM2 drive itself.
-The servo's benches set ALC high in the deck: servo (its loop gain from the transimpedance below 100 kHz, the unity-gain frequency and the flicker rejection), droop, recovery (ambient steps of 0 to 50 uA and back over 10 ms) and offset (an operating point, which is the integrator's settled state). The modes bench measures the supply current at dark with ALC low, with ALC high and with PD high, each from its own operating point, and the wake bench lets PD fall at 2 us.
-The openloop and loop benches wire the five blocks themselves so that they can open the loop. The openloop bench closes it at DC through a 1 MH inductor, and the loop bench inserts its injection sources between amita_fb and the amplifier's input.
+The benches share bench/fixture.spice. It feeds the circuit from {vdd}, drives IBIAS from 10 uA with 10 MOhm in parallel, the TRIM pins through 1 kOhm at the held code (the deck parameter `trim`, 4), ALC and PD through 1 kOhm (the parameters `alc` and `pd`, both 0) and CLK and CAL through 1 kOhm (CLK stopped and CAL low), and loads OUT with `cload` (1 pF), REF with 1 pF and CAL_DONE with 20 fF. Every deck drives IN from the photodiode bench model with 1 ns edges, whose capacitance is `cpd` (1 pF). The _loads rows sweep both, and the step, pulse and noise benches take a DC photocurrent `idc` under their signal, for `make input-range` and the servo's rows on 50 uA.
+Each deck that instantiates the top cell includes bench/blocks.spice, the schematics of amita and its blocks, and signoff replaces the blocks that a configuration lists, so that the same deck runs the drawn blocks in every configuration. Command benches take the same design from amita.deck.
+The top runs the calibration logic in Icarus through d_cosim. d_cosim works in the first analysis of an ngspice run only, and gives logic 0 in an operating point, so every output of the logic idles low and every deck with the top holds one analysis. The configurations set ngspice's xtrtol to 7, because an XSPICE device would otherwise cut trtol to 1 for the whole circuit.
+The startup deck ramps the supply, the bench current and the TRIM2 drive itself, with CLK stopped.
+The servo's benches set ALC high in the deck: servo (its loop gain from the transimpedance below 100 kHz, the unity-gain frequency and the flicker rejection), droop, recovery (ambient steps of 0 to 50 uA and back over 10 ms) and offset (an operating point, which is the integrator's settled state). The modes bench measures the supply current at dark in one transient, with ALC high from the operating point, ALC low from 20 us and PD high from 40 us, each late in its 20 us. The wake bench lets PD fall at 2 us with ALC low, and wake_alc the same with ALC high over 3 ms.
+The openloop and loop benches wire the five blocks and the calibration's idle sink and slope block themselves, so that they can open the loop. The openloop bench closes it at DC through a 1 MH inductor, and the loop bench inserts its injection sources between amita_fb and the amplifier's input.
 The headroom bench is a command (bench/headroom.sh) that runs bench/headroom.spice on signoff's netlist of the five extracted blocks. The extraction has one device a finger under new names, so amita.extracted first expands every device that the deck names into its fingers. It takes two operating points, dark and at the held top of a 10 uA pulse.
 The model bench is a command (python3 -m amita.model) that fits model/amita.va to the blocks at each corner, runs it in the same loop and load as the transistors, and prints the bandwidth error and the model's 0.1% settling. The psrr and dark benches have no rows and are run by `make curves` and `make offset`.
-
-There is no logic block in AMITA. The TRIM, ALC and PD pins are static and drive inverters and one NOR gate in the bias block, so the project has no logic bench and no OpenROAD flow.
+The calibration bench is a command (python3 -m amita.calibration). It compiles the logic with N of 2 periods a bit, takes the front end's operating point, runs a whole calibration in a transient that starts from that point with the power-on reset high (d_cosim runs only in a transient that skips the operating point), reads the code, and then runs the step bench through the TRIM pins at that code and its neighbours. The calnoise bench prints OUT minus REF's noise over 1 kHz to 2 GHz, and amita.calnoise turns it into the periods a bit that the noise asks for.
+The logic has a self-checking testbench around a behavioural model of the slope block and a reset test, both in Icarus (tests/logic/run.py), and goes through the kit's stock OpenROAD flow by flow/run.py, which prints the worst setup and hold slack at the slow and fast Liberty corners with a 5% derate and the count of routing, antenna, placement, timing-repair and rule-deck violations. The rule deck's global density rules and its coverage rules over any 800 by 800 um window of a chip are left unmet by a block of 143 um even with its own metal fill (12 items with the flow's fill, 15 without, in a scratch run of flow/run.py), and only a chip's fill can answer them, so they are printed apart as density_items and not counted as violations.

@@ -1,6 +1,6 @@
 # AMITA datasheet
 
-AMITA is a photodiode transimpedance front end for industrial light curtains and optical encoders, on IHP SG13G2 with sg13_lv MOS at 1.2 V. A 10 kOhm feedback resistor closes the loop around a three-stage multipath amplifier that has no compensation capacitor, so the receiver sees 10 mV per uA of photocurrent, read against a replica reference, with at least 60 MHz of bandwidth at every corner. With ALC high an ambient-light servo takes the DC photocurrent off IN, so that OUT rests at REF under lamp light and daylight while the curtain's pulses pass, and PD high powers the IP down. The IP contains the amplifier core, the feedback network, a bias block with a 3-bit trim and the mode logic, the replica and the servo, each drawn, and the macro that assembles them.
+AMITA is a photodiode transimpedance front end for industrial light curtains and optical encoders, on IHP SG13G2 with sg13_lv MOS at 1.2 V. A 10 kOhm feedback resistor closes the loop around a three-stage multipath amplifier that has no compensation capacitor, so the receiver sees 10 mV per uA of photocurrent, read against a replica reference, with at least 60 MHz of bandwidth at every corner. With ALC high an ambient-light servo takes the DC photocurrent off IN, so that OUT rests at REF under lamp light and daylight while the curtain's pulses pass, and PD high powers the IP down. A rising edge on CAL calibrates the 3-bit trim against the output's own slow tail, at the part's temperature and supply. The IP contains the amplifier core, the feedback network, a bias block with a 3-bit trim, the mode logic and the power-on reset, the replica and the servo, each drawn, the macro that assembles them, and the calibration's sink, slope detector, code multiplexer and logic, which are not drawn yet.
 
 ## Pins
 
@@ -10,9 +10,12 @@ AMITA is a photodiode transimpedance front end for industrial light curtains and
 | OUT | analog output | REF plus 10 mV per uA | output, read against REF |
 | REF | analog output | the quiescent level of IN | replica reference for the next stage |
 | IBIAS | current input | 10 uA into the pin | bias current |
-| TRIM0, TRIM1, TRIM2 | static logic | VSS or VDD | dipole trim code, TRIM2 the most significant bit, code 4 held |
+| TRIM0, TRIM1, TRIM2 | static logic | VSS or VDD | dipole trim code, TRIM2 the most significant bit, code 4 held, replaced by the calibrated code after a calibration |
 | ALC | static logic | VSS or VDD | high turns the ambient-light servo on |
 | PD | static logic | VSS or VDD | high powers the IP down |
+| CLK | digital input | 50 MHz | calibration clock, needed from the CAL edge until CAL_DONE, may stop otherwise |
+| CAL | digital input | rising edge | starts a calibration |
+| CAL_DONE | digital output | VSS or VDD | high once the calibrated code drives the trim leg |
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply |
 
 ## Modes

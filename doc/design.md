@@ -138,11 +138,19 @@ The servo is a transconductance integrator that drives a regulated PMOS source i
 | PTAT reference | MW1 to MW5 (five half units of the bias diode), MPR and MPT (4:1 Widlar pair), RW (230 kOhm rppd), MNT | a weak-inversion Widlar current near 0.18 uA, whose NMOS line VNT sets every servo tail, so the integrator's gm holds over temperature |
 | regulated source | RS (6.5 kOhm rppd), MS (own well on S), MQ, MQR, MTQ, MP1, MPC, MNG, MCB, MNC, CG (accumulation, on G), CP | a folded regulation amplifier holds S about 0.15 V above VI, so the current into IN is (VDD - S) / RS and the servo's transconductance is 1/RS at every ambient level |
 | standing sink | MK (1.55 uA in strong inversion), MKD, MPK, CK (4.4 pF on its gate line), MKS | takes current out of IN, so that offsets of either sign can be taken out |
-| off state | SI, SG, MKS, SO | with EN low VI and G go to VDD and the sink's switch opens; SO pulls OUT to VSS in power-down |
+| prefilter input | XTON, XTOP, XTRN, XTRP and their control gates | put the OUT-side chain on OUT while the servo runs and is not held, and on REF otherwise |
+| off state | SI, SG, MKS, SO, the park generator MA and MB | with EN low G goes to VDD and the sink's switch opens; VI goes to VDD with ALC low and to its park level SV, a weak-inversion step under VDD, in power-down; SO pulls OUT to VSS in power-down |
+| hold | SH | with HOLD high OF and RF are shorted, so the integrator's pair and mirror balance and VI holds |
 
 The loop's unity-gain frequency is gm_int Rf / (2 pi C_int RS), set by the integrator's tail, the 10 pF and RS, with RS and Rf both rppd, so their ratio holds over the corners. The PTAT tail keeps gm_int from falling with temperature, and the regulation keeps the source's transconductance from moving fourfold between dark (where MS runs at 1.55 uA, gm RS about 0.3) and 50 uA. The regulation loop must stay a few times faster than the servo's crossover, while its own input noise reaches IN as v_n / RS within its bandwidth, so its bandwidth (about 4 kHz at dark, rising with the ambient current) is a trade against noise (see the design failures).
 
-Every servo current comes from VNS, the bias block's IBIAS diode line, which the bias block switches through to the servo only while EN (ALC high and PD low) is high, and grounds otherwise. The bias block also holds the mode logic. With PD high it shunts IBIAS to VSS, pulls the PMOS gate-line nodes G1, G3 and G2 to VDD, so that VB1, VB3 and VB2 follow through their filters, and pulls REF to VSS. The servo's SO pulls OUT to VSS.
+The prefilter's OUT-side chain sits on OUT only while the servo runs. A distributed RC hung on OUT draws a current that decays over microseconds, and the loop's output impedance, which rises with frequency, turns that current into a slow tail of every step. With the chain on OUT at all times the 30 ns tail at tt was +0.068% of the step, code-independent, and the DC input range with ALC low fell to 10 uA at slow_cold (see the design failures). With ALC high the tail remains (+0.057% rise, +0.019% fall at tt on 50 uA), because the servo needs the chain there, and it stays far inside the 1% settling row.
+
+In power-down the servo parks VI near its dark level instead of at VDD, so that after a wake with ALC high the integrator does not have to crawl through the dead zone below VDD before MS conducts the standing sink's current. The park level SV comes from an NMOS pair into a PMOS mirror, whose weak-inversion step tracks the regulation pair's shift (about 0.6 mV/K), and it costs about 0.16 uA in power-down at tt. With ALC low VI still goes to VDD, so the servo adds no current. HOLD (from the calibration logic) shorts OF to RF and moves the chain's input to REF, so the integrator sees no difference and OUT is not joined to REF through the chains.
+
+Every servo current comes from VNS, the bias block's IBIAS diode line, which the bias block switches through to the servo only while EN (ALC high and PD low) is high, and grounds otherwise. The bias block also holds the mode logic. With PD high it shunts IBIAS to VSS, pulls the PMOS gate-line nodes G1, G3 and G2 to VDD, so that VB1, VB3 and VB2 follow through their filters, and pulls REF to VSS. The servo's SO pulls OUT to VSS. Every node of the bias block and the servo has a rail or a defined level in power-down (N2 and the trim leg's sources included), so the operating point with PD high converges at every corner without the transient fallback that ngspice used at slow_cold before. Only N3 and FD inside the amplifier core still float between two off devices, and the operating point converges without a device there.
+
+The bias block also makes RST, the calibration logic's asynchronous reset. MNR, a small copy of the IBIAS mirror, discharges a node that a 0.2 pF cap_cmim to VDD holds high while the supply ramps, and PD pulls it to VDD. Two inverters drive RST. It falls 1.3 to 2.8 us after the ramp starts, well before the output settles, and draws no static current once low (scratch decks of the startup bench at the five corners).
 
 The lv NMOS sets three constraints at these currents. Its long-channel Early voltage is about 3 V in weak inversion, so the integrator's pair is self-cascoded. At 125 C a PMOS drain leaks about 57 pA per um of width into its well, so the integrator's devices are narrow and the mirror's diode and output leak alike. And a long PMOS at 0.38 V of Vsg draws about 0.2 pA/um2 of gate current, so the mirror runs at a lower Vsg.
 
@@ -166,6 +174,31 @@ Over 20 mismatch samples at tt the residual offset at dark runs from -1.46 mV (s
 With ALC low the servo adds 7.0 fF to IN and 2.3 fF to OUT in its own extraction, and in the macro IN carries 26 fF to VSS and OUT 24 fF to VSS, against 23 and 19 fF before the servo. MS, sized to carry 55 uA, leaks 2.9 nA into IN at slow with its gate at VDD (0.05 nA at tt, 18 nA at ff, 1.08 V and 125 C), against the plan's budget of 1 nA at 125 C (scratch deck of the extracted servo). That is 29 uV on OUT, beside the photodiode's own 0.3 uA of dark current at 125 C, so the budget is left missed and noted here.
 
 The noise with ALC high at dark misses the specification's 25 nA at slow_lowrc by 0.22 nA and stands in signoff/pending. The standing current's shot noise in MS and the sink alone adds about 7 nA to the 23.7 nA of the front end with the servo off there, and the design failures give the three attempts and this analysis.
+
+## Dipole calibration
+
+One trim code held at every corner leaves whatever tail that corner's doublet gives (see Trim). A calibration measures the tail on the chip, at its own temperature and supply, and picks the code, after Technique to Eliminate Slow-Settling Components that Appear Due to Dipoles (Sections III and IV). A rising edge on CAL starts it. The logic then steps a 10 uA sink at IN on and off, 480 ns each way, so that OUT steps by about 100 mV against REF, and it accumulates y2 - y1 after every edge, where y1 is OUT minus REF about 40 ns after the edge and y2 its settled value near the end of the same half-period. A tail beyond the final level makes y2 - y1 negative after a rising edge and positive after a falling one, and the butterfly turns both into the same sign. The comparator reads the sign once a bit, and a binary search over the three bits, most significant first, keeps a bit when the tail is positive, because more trim current moves the P22 pole down onto its zero. From the synchronised CAL edge on the logic's code drives the trim leg through amita_calmux, the trial codes first and then the result, with CAL_DONE high, until PD or the next CAL.
+
+| part | file | what it does |
+| --- | --- | --- |
+| sink | spice/amita_calsrc.spice | a 1:1 copy of the IBIAS diode whose current is steered between IN and a dump, so its drain stays put and the edges take about 1 ns; its gate stays on IBIAS, so a calibration puts no gate charge on the bias line |
+| slope detector | spice/amita_slope.spice | the sampling capacitors CsO on OUT and CsR on REF (0.1 pF each), the butterfly, two auto-zeroed switched-capacitor integrators (Ci of 0.5 pF, so G = 0.2) and a clocked comparator |
+| code multiplexer | spice/amita_calmux.spice | the trim leg's code from the TRIM pins while SEL is low, from the logic's register while it is high, and the CAL_DONE pin driver |
+| logic | rtl/amita_cal.sv | the CAL synchroniser, the period and phase sequencer, the search and CAL_DONE, simulated in ngspice by Icarus through d_cosim |
+| reset | amita_bias (RST) | the power-on reset ORed with PD, which clears the logic asynchronously |
+| hold | amita_servo (HOLD) | holds the servo's integrator while a calibration runs |
+
+y2 - y1 is formed on the sampling capacitor itself. CsO's left plate stays on OUT during the whole calibration. While AZ is high each integrator's op-amp is shorted to its own inverting input, so the sampling capacitor charges to OUT against the virtual ground with the op-amp's offset, and AZ falling is the y1 instant. INTEG then connects Ci, and as OUT moves on to y2 the charge Cs (y2 - y1) flows into Ci. INTEG falling is the y2 instant. Each transfer therefore carries only the small difference and never the 100 mV levels, which a finite-gain integrator would leak into the result. The butterfly puts CsO on integrator 1 and CsR on integrator 2 in the rising half, and crosses them in the falling half. So OI1 - OI2 grows by 2 G T S a period for a tail T (a fraction of the step S, positive beyond the final level), while every packet common to both integrators cancels.
+
+| phase, in 20 ns clock cycles of a 24-cycle half-period | cycles |
+| --- | --- |
+| sink edge, butterfly change | 0 |
+| AZ high (auto-zero), falls at y1 | 23 to 1, falls at 2 |
+| INTEG high (integrate), falls at y2 | 3 to 21, falls at 22 |
+| CLEAR (integrators reset) | 0 of the first counted half of each bit |
+| STROBE (comparator), last half of each bit | 20 and 21 |
+
+Each bit starts with one settling period after its trial code is set, in which the sink toggles and nothing is integrated, and then integrates N periods. The logic's N is 8,960, which the noise of a period asks for at a tail of 0.01% of the step with z of 3 (see below), and a calibration then takes 3 (1 + 8,960) periods of 0.96 us, 25.8 ms. The benches on transistors compile the logic with N of 2, since a transient has no device noise.
 
 ## Headroom and crossings
 

@@ -273,3 +273,13 @@ A StrongARM latch placed on the integrators' outputs kicked about 10 mV back ont
 ## The slope block's bias and latch at power-up
 
 The park switch kicked the integrators' common-mode line VCM and left 50 uV/ns of drift at y1, so VPK now has a leg of its own. The operating point found the output latch metastable and drawing 40 uA, so the latch is reset while ACTIVE is low. The half-finger tap of the IBIAS reference gave 17% less current at slow_cold through the narrow-width effect, so the tap is a whole finger.
+
+## The servo's prefilter left a tail on every step
+
+The step bench at every trim code and the five corners on commit 70c5ab7 (the sweep of `make trim`, outside CI) gave positive 30 ns tails at every code and corner, +0.068% rise and +0.032% fall at tt at code 4, against +0.0006% and +0.0016% before the servo. The best code sat at the end of the range at four corners.
+Scratch runs of the step bench at tt took the servo's parts away one at a time. Without the standing sink or the source MS the tails stayed, and with the prefilter's OUT-side chain moved from OUT to REF they fell to +0.0017% and +0.0031%. The chain's distributed RC (eight 150 kOhm rhigh pieces into 2.4 pF) draws a current from OUT that decays over microseconds, and the loop's output impedance, which rises with frequency, turns it into a slow error on OUT. The same load made the 10 uA step on 15 uA of DC photocurrent settle in 85 ns at slow_cold, the cause of the DC input range that fell from 20 to 10 uA with the servo.
+A pair of transmission gates now puts the chain's input on OUT only while the servo runs, and on REF otherwise. With ALC low the 30 ns tails at tt are -0.025% and -0.023% at code 4 (the calibration's idle parts now load the loop as well), the step on 15 uA settles in 21.8 ns at slow_cold, and bandwidth at slow and peaking at slow_lowrc move from 60.78 to 60.97 MHz and from 0.877 to 0.886 dB (`signoff sim` of the extracted blocks). With ALC high the tail remains, +0.057% and +0.019% at tt on 50 uA.
+
+## The calibration's idle parts and the servo's new wiring broke the peaking margin
+
+With the calibration present and idle (about 6 fF on OUT and 3 fF on IN from the sink and the slope block's open switches), the servo's prefilter gates and the servo's IN-OUT wiring moved apart, the peaking at slow_lowrc rose from 0.88 to 0.911 dB, past the project's 0.9 dB margin row (`signoff sim` of the ac bench on the extracted blocks). Cf's side grew from 11.13 to 11.18 um, and the same run gives 0.891 dB at slow_lowrc and 60.67 MHz at slow.
