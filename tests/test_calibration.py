@@ -24,14 +24,14 @@ def test_rtl_parameters_and_duration():
 
 
 def test_read_raw_keeps_node_voltages():
-    nodes = read_raw(raw("operating.raw"))
+    nodes = read_raw(raw("operating.txt"))
     assert nodes == {"in": 0.41, "xdut.rst": 1e-9, "xdut.xamp.n3": 0.525}
 
 
 @pytest.mark.parametrize("name, message", [
-    ("short_values.raw", "unreadable variable line"),
-    ("garbled_value.raw", "not a number"),
-    ("no_values.raw", "no variables or values"),
+    ("short_values.txt", "unreadable variable line"),
+    ("garbled_value.txt", "not a number"),
+    ("no_values.txt", "no variables or values"),
 ])
 def test_read_raw_bad_input_fails(name, message):
     with pytest.raises(CalibrationError, match=message):
