@@ -141,28 +141,10 @@ def fit_noise(freq, density, stages):
 
 # decks
 
-def _header():
-    path = os.environ.get("SIGNOFF_HEADER")
-    if not path:
-        raise ModelError("SIGNOFF_HEADER is not set; the model bench runs under signoff")
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror}") from None
-
-
-def _netlist():
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if not path or not os.path.isfile(path):
-        raise ModelError(f"SIGNOFF_NETLIST ({path}) is not a file")
-    return path
-
-
 def block_deck(root):
     return f"""* AMITA model bench: the amplifier open loop, the feedback network and the replica
-{_header()}
-.include {_netlist()}
+{deck.header()}
+.include {deck.netlist_path()}
 .include {root}/bench/photodiode.spice
 .include {root}/bench/fixture.spice
 .include {root}/spice/amita_calsrc.spice
@@ -242,7 +224,7 @@ print in_rms_na
 
 def loop_deck(root, folder):
     return f"""* AMITA model bench: the transistors' closed loop
-{_header()}
+{deck.header()}
 {deck.design(root, folder, _netlist())}
 .include {root}/bench/photodiode.spice
 .include {root}/bench/fixture.spice
@@ -268,7 +250,7 @@ def model_deck(root, params, record_ns):
     # doublet has decayed before the final level is taken from its last 100 ns.
     stop = 50 + record_ns
     return f"""* AMITA model bench: the Verilog-A model in the same closed loop and load
-{_header()}
+{deck.header()}
 .include {root}/bench/photodiode.spice
 .include {root}/bench/fixture.spice
 .include model.spice
