@@ -11,7 +11,7 @@ module amita_cal #(
     parameter int Y1 = 2,
     parameter int Y2 = HALF - 2,
     parameter int SETTLE = 1,
-    parameter int N = 8960
+    parameter int N = 9600
 ) (
     input  logic clk,
     input  logic rst,

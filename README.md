@@ -30,65 +30,54 @@ A rising edge on CAL starts a dipole calibration: on-chip logic steps a 10 uA si
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit f076285, at trim code 4. All five blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop, with ALC and PD low unless the row says otherwise. That configuration ends SIGNOFF OPEN, with six of the project's own rows in signoff/pending (five margin rows and the noise with the servo on at slow_lowrc), and the six configurations of the drawn blocks and the macro end SIGNOFF PASS. The open-loop gain rows are on the same netlist, since the extraction adds capacitance only. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from the clean-clone `.ci/run` of commit da58cab, at trim code 4 from the pins unless a row runs a calibration. All five front-end blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop, with the calibration's sink, slope detector and multiplexer present and idle as schematics with estimated wire loads, the logic through d_cosim, and ALC and PD low unless the row says otherwise. That run ended SIGNOFF FAIL: in 2 of the 20 mismatch samples of settling_mismatch and in the model bench at fast the operating point failed, with the servo's prefilter chain floating between its gates. The configuration now sets gshunt to 1e-12, and with it the model bench at fast gives 1.21% and the 20 samples converge (`signoff sim` of the same netlists). The CI stopped at that configuration, and the six configurations of the drawn blocks and the macro then ended SIGNOFF PASS in `signoff run` of the same clone. Limits are the specification's, except the rows marked as the project's own.
 
 | row | limit | tt | worst | worst at | status |
 | --- | --- | --- | --- | --- | --- |
 | transimpedance at 1 MHz | 77 to 83 dBOhm | 79.96 | 78.98 | fast | met |
-| bandwidth | at least 60 MHz | 86.5 | 60.9 | slow | met |
-| peaking | at most 1 dB | 0.37 | 0.88 | slow_lowrc | met |
-| input noise, 10 kHz to 60 MHz | at most 25 nA | 18.5 | 23.7 | slow_lowrc | met |
+| bandwidth | at least 60 MHz | 86.2 | 60.7 | slow | met |
+| peaking | at most 1 dB | 0.37 | 0.89 | slow_lowrc | met |
+| input noise, 10 kHz to 60 MHz | at most 25 nA | 18.6 | 23.8 | slow_lowrc | met |
 | open-loop DC gain | at least 60 dB | 67.4 | 61.4 | slow_lowrc | met |
-| settling to 1%, worse edge | at most 30 ns | 13.7 | 20.9 | slow | met |
-| supply current | at most 1.0 mA at tt | 0.940 | | tt | met |
-| phase margin | at least 45 deg | 61.7 | 53.5 | fast | met |
-| start-up | at most 20 us | 7.2 | 9.0 | slow | met |
-| function, whole circuit from IBIAS | 77 to 83 dBOhm | 79.95 | 78.97 | fast | met |
-| settling over 20 mismatch samples | at most 30 ns | | 17.6 | tt sample 14 | met |
-| open-loop gain over 20 mismatch samples | at least 60 dB | | 65.8 | tt sample 16 | met |
+| settling to 1%, worse edge | at most 30 ns | 13.6 | 20.9 | slow | met |
+| supply current, calibration idle and CLK stopped | at most 1.0 mA at tt | 0.940 | | tt | met |
+| phase margin | at least 45 deg | 61.5 | 53.2 | fast | met |
+| start-up, logic present, CLK stopped | at most 20 us | 7.2 | 9.0 | slow | met |
+| function, whole circuit from IBIAS | 77 to 83 dBOhm | 79.96 | 78.98 | fast | met |
+| open-loop gain over 20 mismatch samples | at least 60 dB | | 65.7 | tt sample 10 | met |
 | open-loop gain at slow_cold (stretch) | at least 66 dB | | 68.6 | slow_cold | met |
-| model bandwidth against transistors | at most 10% | 1.31 | 1.38 | slow | met |
-| settling to 0.1% on the model (stretch) | at most 100 ns | 21.7 | 32.6 | slow | met |
 | headroom, dark and at the top of a 10 uA pulse (own row) | at least 100 mV | 177.5 | 104.6 | slow | met |
-| order reduction, open-loop phase 3 to 300 MHz (own rows) | -105 to -75 deg | -89.6 to -85.4 | -99.2 and -76.6 | fast and slow | met |
-| bandwidth margin (own row) | at least 66 MHz | 86.5 | 60.9 | slow | not met, pending |
-| peaking margin (own row) | at most 0.9 dB | 0.37 | 0.88 | slow_lowrc | met |
-| noise margin (own row) | at most 22.5 nA | 18.5 | 23.7 | slow_lowrc | not met, pending |
-| settling margin (own row) | at most 27 ns | 13.7 | 20.9 | slow | met |
-| start-up margin (own row) | at most 18 us | 7.2 | 9.0 | slow | met |
+| order reduction, open-loop phase 3 to 300 MHz (own rows) | -105 to -75 deg | -89.7 to -85.6 | -99.3 and -76.8 | fast and slow | met |
+| bandwidth margin (own row) | at least 66 MHz | 86.2 | 60.7 | slow | not met, pending |
+| peaking margin (own row) | at most 0.9 dB | 0.37 | 0.89 | slow_lowrc | met |
+| noise margin (own row) | at most 22.5 nA | 18.6 | 23.8 | slow_lowrc | not met, pending |
 | open-loop gain margin (own row) | at least 63 dB | 67.4 | 61.4 | slow_lowrc | not met, pending |
-| phase margin, with margin (own row) | at least 50 deg | 61.7 | 53.5 | fast | met |
-| supply current margin (own row) | at most 0.95 mA at tt | 0.940 | | tt | met |
-| bandwidth, photodiode and load 0.8 to 1.2 pF (own row) | at least 60 MHz | 82.8 | 58.0 | slow, 1.2 pF IN, 0.8 pF OUT | not met, pending |
-| peaking, photodiode and load 0.8 to 1.2 pF (own row) | at most 1 dB | 0.96 | 1.56 | slow_lowrc, 1.2 pF both | not met, pending |
+| bandwidth, photodiode and load 0.8 to 1.2 pF (own row) | at least 60 MHz | 82.5 | 57.9 | slow, 1.2 pF IN, 0.8 pF OUT | not met, pending |
+| peaking, photodiode and load 0.8 to 1.2 pF (own row) | at most 1 dB | 0.97 | 1.57 | slow_lowrc, 1.2 pF both | not met, pending |
 
-The servo's and power-down's rows are the project's own, from the same run:
+The settling, start-up, phase and supply margin rows are met as before (27 ns, 18 us, 50 deg, 0.95 mA). The servo's, power-down's and calibration's rows are the project's own, from the same run:
 
 | row, ALC high unless said | limit | tt | worst | worst at | status |
 | --- | --- | --- | --- | --- | --- |
-| transimpedance of a 10 uA pulse on 50 uA of DC photocurrent | 77 to 83 dBOhm | 79.95 | 78.97 | fast | met |
+| transimpedance of a 10 uA pulse on 50 uA | 77 to 83 dBOhm | 79.95 | 78.97 | fast | met |
 | 1% settling of a 10 uA step on 50 uA | at most 30 ns | 13.7 | 20.9 | slow | met |
-| OUT minus REF at dark over 20 mismatch samples | within 2 mV | | -1.46 | tt sample 11 | met |
-| input noise at dark | at most 25 nA | 20.3 | 25.2 | slow_lowrc | not met, pending |
-| input noise with 50 uA cancelled, its shot noise left out | at most 30 nA | 23.7 | 29.3 | slow_lowrc | met |
-| droop at the end of a 2 us, 10 uA pulse | at most 2% | 0.12 | 0.17 | slow_lowrc | met |
-| recovery to 1 mV after an ambient step of 0 to 50 uA | at most 3 ms | 0.61 | 1.04 | slow_cold | met |
+| OUT minus REF at dark over 20 mismatch samples | within 2 mV | | -1.25 | tt sample 4 | met |
+| input noise at dark | at most 25 nA | 20.4 | 25.4 | slow_lowrc | not met, pending |
+| input noise with 50 uA cancelled | at most 30 nA | 23.8 | 29.5 | slow_lowrc | met |
+| droop at the end of a 2 us, 10 uA pulse | at most 2% | 0.12 | 0.18 | slow_lowrc | met |
+| recovery to 1 mV after an ambient step of 0 to 50 uA | at most 3 ms | 0.61 | 1.05 | slow_cold | met |
 | extra supply current at dark | at most 5 uA at tt | 2.2 | | tt | met |
-| supply current with PD high | at most 1 uA at tt | 0.023 | 0.33 (printed) | slow | met |
+| supply current with PD high | at most 1 uA at tt | 0.20 | 0.46 (printed) | slow | met |
 | settling after PD falls, ALC low | at most 20 us | 6.8 | 8.6 | slow | met |
-| servo unity-gain frequency, dark and 50 uA (printed) | 0.5 to 1.6 kHz | 0.95, 0.99 | 0.60 and 1.37 | slow_cold and slow_lowrc | inside |
-| rejection of 100 Hz lamp flicker (printed) | at least 14 dB | 19.8 | 15.9 | slow_cold | met |
+| OUT within 1 mV after PD falls, ALC high | at most 1 ms | 0.46 | 0.63 | slow_cold | met |
+| calibrated code's 30 ns tail over its better neighbour's, ALC low | at most 0.02% of the step | 0.006 | 0.006 | tt | met |
+| the same with ALC high, servo held, on 20 uA | at most 0.02% of the step | 0.006 | 0.018 | slow_lowrc | met |
+| periods a bit for z of 3 (printed) | at most the logic's N | 8,000 | 9,589 | slow_lowrc | inside N of 9,600 |
+| logic testbench failures, reset unknowns | 0 | 0, 0 | | | met |
+| routed logic: worst slack at slow and fast, 5% derate | at least 0 ns | | 0.647, 0.188 | | met |
+| routed logic: routing, DRC and timing violations | 0 | 0 | | | met |
 
-| drawn cell, own configuration | DRC, LVS | locked row, worst | area |
-| --- | --- | --- | --- |
-| amita_amp, the core | clean, match | bandwidth 61.2 MHz at slow | 8676 um2 |
-| amita_fb, Rf and Cf | clean, match | bandwidth 62.7 MHz at slow | 682 um2 |
-| amita_bias | clean, match | start-up 9.0 us at slow | 23775 um2 |
-| amita_replica | clean, match | noise 19.3 nA at slow | 8490 um2 |
-| amita_servo | clean, match | bandwidth 62.7 MHz at slow, servo extracted and off | 17715 um2 |
-| amita, the macro extracted whole | clean, match | bandwidth 60.7 MHz at slow | 88387 um2 |
-
-The margin rows ask for about 10% in hand on every locked row. Five of them miss, because the bandwidth at slow (Rf Cf with worst-case passives) and the damping at slow_lowrc and fast (best-case passives) pull Cf opposite ways, and only output-stage current damps both, which the supply margin at tt does not leave. Their four recorded attempts are in doc/failures.md. The noise with the servo on misses 25 nA at slow_lowrc by 0.22 nA, because the standing current's shot noise in the servo's source and sink adds about 7 nA to the 23.7 nA of the front end there. Its three recorded attempts are in doc/failures.md too. The crossings, the trim sweep, the doublet fits, the DC input range and the sizing search are make targets outside CI, and doc/design.md and doc/datasheet.md record their results. One crossing misses the headroom row and stands in signoff/pending. doc/datasheet.md gives every row at every corner, the modes, the load sweep, the curves, the supply rejection and the offset at dark, and doc/port_note.md the move from the 0.5 um original.
+A calibration takes 27.7 ms at the logic's N of 9,600 periods a bit and a 50 MHz CLK. On transistors it runs with N of 2 (a transient has no device noise), and the search does not yet find the smallest tail everywhere: with ALC low its first bit reads positive at every corner, and with ALC high it calibrates the front end with the servo held. Both stand in signoff/pending, beside the calibration blocks' layout, the noise-limited record on the model and the macro's integration views. The margin rows miss as recorded in doc/failures.md. The noise with the servo on misses 25 nA at slow_lowrc by 0.36 nA. doc/design.md and doc/datasheet.md give the corners, the calibration's codes and tails, and the trim sweep.
 
 ![AMITA macro layout](doc/amita_layout.png)
 
@@ -115,7 +104,7 @@ make offset      # output offset at dark over 30 mismatch samples at tt
 make input-range # step bench over 0 to 30 uA of DC photocurrent at every corner
 ```
 
-`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD or the flow scripts are missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit f076285 with an empty HOME took 14 min 24 s on 8 cores.
+`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD or the flow scripts are missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit da58cab with an empty HOME ran for 53 min 34 s on 8 cores before it stopped at the first configuration, with a trim sweep sharing the cores for its last 15 minutes. That is over the 30 minutes that CI aims at, mostly through the calibration bench (a transient of about 10 us and three step runs at each of ten corners and modes), which now starts first.
 While designing, one bench at one corner is run with `signoff sim signoff/amita.toml BENCH --corner tt`.
 
 ## Ports
@@ -166,4 +155,4 @@ The openloop and loop benches wire the five blocks and the calibration's idle si
 The headroom bench is a command (bench/headroom.sh) that runs bench/headroom.spice on signoff's netlist of the five extracted blocks. The extraction has one device a finger under new names, so amita.extracted first expands every device that the deck names into its fingers. It takes two operating points, dark and at the held top of a 10 uA pulse.
 The model bench is a command (python3 -m amita.model) that fits model/amita.va to the blocks at each corner, runs it in the same loop and load as the transistors, and prints the bandwidth error and the model's 0.1% settling. The psrr and dark benches have no rows and are run by `make curves` and `make offset`.
 The calibration bench is a command (python3 -m amita.calibration). It compiles the logic with N of 2 periods a bit, takes the front end's operating point, runs a whole calibration in a transient that starts from that point with the power-on reset high (d_cosim runs only in a transient that skips the operating point), reads the code, and then runs the step bench through the TRIM pins at that code and its neighbours. The calnoise bench prints OUT minus REF's noise over 1 kHz to 2 GHz, and amita.calnoise turns it into the periods a bit that the noise asks for.
-The logic has a self-checking testbench around a behavioural model of the slope block and a reset test, both in Icarus (tests/logic/run.py), and goes through the kit's stock OpenROAD flow by flow/run.py, which prints the worst setup and hold slack at the slow and fast Liberty corners with a 5% derate and the count of routing, antenna, placement, timing-repair and rule-deck violations. The rule deck's global density rules and its coverage rules over any 800 by 800 um window of a chip are left unmet by a block of 143 um even with its own metal fill (12 items with the flow's fill, 15 without, in a scratch run of flow/run.py), and only a chip's fill can answer them, so they are printed apart as density_items and not counted as violations.
+The logic has a self-checking testbench around a behavioural model of the slope block and a reset test, both in Icarus (tests/logic/run.py), and goes through the kit's stock OpenROAD flow by flow/run.py, which prints the worst setup and hold slack at the slow and fast Liberty corners with a 5% derate and the count of routing, antenna, placement, timing-repair and rule-deck violations. The rule deck's global density rules and its coverage rules over any 800 by 800 um window of a chip are left unmet by a block of 143 um even with its own metal fill (13 items with the flow's fill in a run of flow/run.py with N of 9,600, 15 without fill), and only a chip's fill can answer them, so they are printed apart as density_items and not counted as violations.

@@ -26,7 +26,7 @@ AMITA is a photodiode transimpedance front end for industrial light curtains and
 | high | low | servo on: DC and slow photocurrent (0 to 50 uA) taken off IN, pulses pass | REF within 2 mV | 2.2 uA |
 | either | high | powered down: IBIAS shunted to VSS, gate lines at their rails, OUT and REF at VSS | VSS | 0.023 uA in all |
 
-The servo's loop crosses unity between 0.6 and 1.4 kHz over the corners and from dark to 50 uA, so a 2 us pulse droops by at most 0.17%, while 100 Hz lamp flicker is cut by 16 to 22 dB. An ambient step takes OUT away from REF for under 1.1 ms. After PD falls, the output settles within 5 mV in under 9 us with ALC low. PD falling with ALC high was not simulated.
+The servo's loop crosses unity between 0.6 and 1.4 kHz over the corners and from dark to 50 uA, so a 2 us pulse droops by at most 0.17%, while 100 Hz lamp flicker is cut by 16 to 22 dB. An ambient step takes OUT away from REF for under 1.1 ms. After PD falls, the output settles within 5 mV in under 9 us with ALC low, and with ALC high OUT stays within 1 mV of its settled level from at most 1 ms after PD falls (pd_wake_alc row).
 
 ## Operating conditions
 
@@ -37,35 +37,34 @@ The servo's loop crosses unity between 0.6 and 1.4 kHz over the corners and from
 | bias current | 10 uA into IBIAS |
 | photodiode | 1 pF, dark current 1 nA at 27 C |
 | load | 1 pF on OUT and 1 pF on REF (next stage) |
-| trim code | 4, chosen at tt and held at every corner |
+| trim code | 4 from the TRIM pins, chosen at tt and held at every corner, or the code of the last calibration |
+| calibration clock | 50 MHz on CLK from the CAL edge until CAL_DONE |
 | DC photocurrent with ALC high | 0 to 50 uA |
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives), slow_cold (ss, 1.08 V, -40 C, worst-case passives), fast (ff, 1.32 V, -40 C, best-case passives) and slow_lowrc (ss, 1.08 V, 125 C, best-case Rf and Cf).
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run (`.ci/run`) of commit f076285, unless a section names another run. The make targets outside CI ran on commit 672eb3b, whose circuits, layouts and benches are those of f076285. signoff/amita.toml runs every bench on the five drawn blocks, each extracted, in the full loop, with ALC and PD low unless a row says otherwise. signoff calls that netlist "configured". The top-level wiring between the blocks is extracted only in signoff/amita_macro.toml (see Area and layout). The headroom row probes the extracted blocks finger by finger, and the model rows compare the Verilog-A model with the same extracted loop. Limits are the specification's, except the rows marked as the project's own.
+Every figure below comes from the clean-clone CI run (`.ci/run`) of commit da58cab, unless a section names another run. signoff/amita.toml runs every bench on the five drawn blocks, each extracted, in the full loop, with the calibration's blocks present and idle as schematics and the logic through d_cosim, and with ALC and PD low unless a row says otherwise. signoff calls that netlist "configured". That run ended SIGNOFF FAIL on two failed operating points (model bench at fast, two samples of settling_mismatch), which the configuration's gshunt of 1e-12 now removes (see the README). The top-level wiring between the blocks is extracted only in signoff/amita_macro.toml (see Area and layout). Limits are the specification's, except the rows marked as the project's own.
 
 | row | limit | tt | slow | slow_cold | fast | slow_lowrc |
 | --- | --- | --- | --- | --- | --- | --- |
 | transimpedance at 1 MHz, dBOhm | 77 to 83 | 79.96 | 80.95 | 80.71 | 78.98 | 79.22 |
-| bandwidth, MHz | at least 60 | 86.5 | 60.9 | 72.7 | 119.8 | 79.6 |
-| peaking, dB | at most 1 | 0.37 | 0.28 | 0.06 | 0.52 | 0.88 |
-| input noise, 10 kHz to 60 MHz, nA rms | at most 25 | 18.5 | 19.3 | 14.1 | 16.5 | 23.7 |
+| bandwidth, MHz | at least 60 | 86.2 | 60.7 | 72.4 | 119.3 | 79.3 |
+| peaking, dB | at most 1 | 0.37 | 0.28 | 0.06 | 0.53 | 0.89 |
+| input noise, 10 kHz to 60 MHz, nA rms | at most 25 | 18.6 | 19.4 | 14.2 | 16.6 | 23.8 |
 | open-loop DC gain, dB | at least 60 | 67.4 | 61.8 | 68.6 | 71.1 | 61.4 |
-| settling to 1%, worse edge, ns | at most 30 | 13.7 | 20.9 | 16.8 | 13.8 | 16.0 |
+| settling to 1%, worse edge, ns | at most 30 | 13.6 | 20.9 | 16.7 | 14.0 | 15.9 |
 | supply current, mA | at most 1.0, at tt | 0.940 | | | | |
-| phase margin, deg | at least 45 | 61.7 | 69.1 | 71.7 | 53.5 | 58.9 |
+| phase margin, deg | at least 45 | 61.5 | 68.9 | 71.4 | 53.2 | 58.7 |
 | start-up, us | at most 20 | 7.2 | 9.0 | 8.4 | 5.7 | 6.4 |
-| function from IBIAS, dBOhm | 77 to 83 | 79.95 | 80.94 | 80.70 | 78.97 | 79.19 |
-| model bandwidth against the transistors, % | at most 10 | 1.31 | 1.38 | 1.21 | 1.21 | 1.08 |
-| settling to 0.1% on the model, ns (stretch) | at most 100 | 21.7 | 32.6 | 20.1 | 20.0 | 25.8 |
+| function from IBIAS, dBOhm | 77 to 83 | 79.96 | 80.95 | 80.71 | 78.98 | 79.22 |
 | open-loop gain at slow_cold, dB (stretch) | at least 66 | | | 68.6 | | |
 | headroom, mV (own row) | at least 100 | 177.5 | 104.6 | 209.8 | 208.5 | 110.2 |
-| lowest open-loop phase, 3 to 300 MHz, deg (own row) | at least -105 | -89.6 | -87.2 | -89.5 | -99.2 | -87.2 |
-| highest open-loop phase, 3 to 300 MHz, deg (own row) | at most -75 | -85.4 | -76.6 | -83.6 | -86.7 | -78.7 |
+| lowest open-loop phase, 3 to 300 MHz, deg (own row) | at least -105 | -89.7 | -87.3 | -89.6 | -99.3 | -87.3 |
+| highest open-loop phase, 3 to 300 MHz, deg (own row) | at most -75 | -85.6 | -76.8 | -83.8 | -86.8 | -78.8 |
 
-Over 20 mismatch samples at tt (fixed seeds) the worst settling is 17.6 ns (sample 14, limit 30 ns) and the lowest open-loop gain 65.8 dB (sample 16, limit 60 dB).
+Over 20 mismatch samples at tt (fixed seeds) the lowest open-loop gain is 65.7 dB (sample 10, limit 60 dB). The model rows and settling over mismatch did not complete in that run; with gshunt the model's bandwidth at fast agrees within 1.21% (`signoff sim` of the model bench at fast on the same netlists), and the earlier CI run of commit f076285 gave 1.08 to 1.38% at the corners and 17.6 ns as the worst settling over mismatch.
 
 ### Ambient-light servo and power-down
 
@@ -74,21 +73,30 @@ These rows are the project's own. The servo's rows run with ALC high, and the 50
 | row | limit | tt | slow | slow_cold | fast | slow_lowrc |
 | --- | --- | --- | --- | --- | --- | --- |
 | transimpedance on 50 uA, dBOhm | 77 to 83 | 79.95 | 80.94 | 80.70 | 78.97 | 79.19 |
-| 1% settling on 50 uA, worse edge, ns | at most 30 | 13.7 | 20.9 | 16.8 | 13.8 | 16.0 |
-| input noise at dark, nA rms | at most 25 | 20.3 | 20.9 | 16.2 | 18.6 | 25.2 |
-| input noise with 50 uA cancelled, nA rms | at most 30 | 23.7 | 24.1 | 18.5 | 22.5 | 29.3 |
-| droop at the end of a 2 us, 10 uA pulse, % | at most 2 | 0.12 | 0.15 | 0.08 | 0.09 | 0.17 |
-| recovery to 1 mV after 0 to 50 uA, ms | at most 3 | 0.61 | 0.65 | 1.04 | 0.26 | 0.46 |
+| 1% settling on 50 uA, worse edge, ns | at most 30 | 13.7 | 20.9 | 16.9 | 14.0 | 16.0 |
+| input noise at dark, nA rms | at most 25 | 20.4 | 21.0 | 16.2 | 18.7 | 25.4 |
+| input noise with 50 uA cancelled, nA rms | at most 30 | 23.8 | 24.2 | 18.5 | 22.6 | 29.5 |
+| droop at the end of a 2 us, 10 uA pulse, % | at most 2 | 0.12 | 0.15 | 0.08 | 0.10 | 0.18 |
+| recovery to 1 mV after 0 to 50 uA, ms | at most 3 | 0.61 | 0.65 | 1.05 | 0.34 | 0.46 |
 | extra supply current with ALC high, uA | at most 5, at tt | 2.2 | | | | |
-| supply current in power-down, uA | at most 1, at tt | 0.023 | 0.33 | 0.001 | 0.005 | 0.33 |
+| supply current in power-down, uA | at most 1, at tt | 0.20 | 0.46 | 0.02 | 0.41 | 0.46 |
 | settling after PD falls, ALC low, us | at most 20 | 6.8 | 8.6 | 8.0 | 5.4 | 6.0 |
+| OUT within 1 mV after PD falls, ALC high, ms | at most 1 | 0.46 | 0.35 | 0.63 | 0.37 | 0.34 |
 | servo unity-gain frequency at dark, kHz (printed) | 0.5 to 1.6 | 0.95 | 1.03 | 0.61 | 1.22 | 1.18 |
-| servo unity-gain frequency with 50 uA, kHz (printed) | 0.5 to 1.6 | 0.99 | 1.02 | 0.60 | 1.26 | 1.37 |
+| servo unity-gain frequency with 50 uA, kHz (printed) | 0.5 to 1.6 | 0.99 | 1.02 | 0.60 | 1.26 | 1.36 |
 | rejection of 100 Hz flicker at dark, dB (printed) | at least 14 | 19.8 | 20.7 | 15.9 | 22.0 | 22.0 |
 
-Over 20 mismatch samples at tt, OUT minus REF at dark with ALC high runs from -1.46 mV (sample 11) to 0.51 mV (sample 19), against 2 mV, with a mean of -0.31 mV and a sigma of 0.47 mV. The power-down current at the corners other than tt is printed against the same 1 uA. The unity-gain frequencies and the flicker rejection are printed against the plan's budgets and gate nothing.
+Over 20 mismatch samples at tt, OUT minus REF at dark with ALC high runs from -1.25 mV (sample 4) to 0.50 mV (sample 17), against 2 mV. The power-down current at the corners other than tt is printed against the same 1 uA. It rose from 23 nA to 0.20 uA at tt because the servo's park generator runs in power-down. The unity-gain frequencies and the flicker rejection are printed against the plan's budgets and gate nothing.
 
-The noise with ALC high at dark misses 25 nA at slow_lowrc by 0.22 nA and stands in signoff/pending. There the front end alone gives 23.7 nA, and the shot noise of the standing current through MS and the sink adds about 7 nA. The design failures give the three attempts.
+The noise with ALC high at dark misses 25 nA at slow_lowrc by 0.36 nA and stands in signoff/pending. There the front end alone gives 23.7 nA, and the shot noise of the standing current through MS and the sink adds about 7 nA. The design failures give the three attempts.
+
+### Dipole calibration
+
+A rising edge on CAL starts a calibration, with CLK at 50 MHz from the edge until CAL_DONE. A calibration takes 3 (1 + N) periods of 0.96 us, 27.7 ms at the logic's N of 9,600 periods a bit. It runs in the dark or under ambient light with either ALC mode, and with ALC high the servo is held while it runs. From the synchronised CAL edge on, the logic's code drives the trim leg in place of the TRIM pins, the trial codes first and then the result, with CAL_DONE high, until PD or the next CAL. A CAL edge during a calibration restarts it at the end of the current half-period.
+
+On transistors the calibration runs noise-free with N of 2 periods a bit, and its rows hold the chosen code's worse 30 ns tail within 0.02% of the step of its better neighbour's at every corner (calibration bench, CI run of commit da58cab; the design description gives each corner's codes and tails). The search does not yet find the code with the smallest tail everywhere: with ALC low its first bit reads a positive tail at every corner, and with ALC high it calibrates the front end with the servo held, without the prefilter's tail of about +0.06% that the running servo adds. Both stand in signoff/pending.
+
+The noise a period, from `.noise` of OUT minus REF over 1 kHz to 2 GHz and the kT/C of four samples on 0.1 pF, asks for the periods a bit below (calnoise bench, same CI run). The slope block's integrators reach an A/G of 1,160 to 3,050 (scratch decks of the block), enough for about 580 periods a bit, so the noise-limited calibration at the logic's N does not yet reach its z of 3. It runs on the model in later work.
 
 ### Margin
 
@@ -96,16 +104,16 @@ The project's own margin rows hold every locked row about 10% inside its limit a
 
 | row | bound | worst | at | status |
 | --- | --- | --- | --- | --- |
-| bandwidth_margin | at least 66 MHz | 60.9 | slow | not met |
-| peaking_margin | at most 0.9 dB | 0.88 | slow_lowrc | met |
-| noise_margin | at most 22.5 nA | 23.7 | slow_lowrc | not met |
+| bandwidth_margin | at least 66 MHz | 60.7 | slow | not met |
+| peaking_margin | at most 0.9 dB | 0.89 | slow_lowrc | met |
+| noise_margin | at most 22.5 nA | 23.8 | slow_lowrc | not met |
 | settling_margin | at most 27 ns | 20.9 | slow | met |
 | startup_margin | at most 18 us | 9.0 | slow | met |
 | open_loop_gain_margin | at least 63 dB | 61.4 | slow_lowrc | not met |
-| stability_margin | at least 50 deg | 53.5 | fast | met |
+| stability_margin | at least 50 deg | 53.2 | fast | met |
 | supply_current_margin | at most 0.95 mA at tt | 0.940 | tt | met |
-| bandwidth_loads | at least 60 MHz | 58.0 | slow, 1.2 pF on IN, 0.8 pF on OUT | not met |
-| peaking_loads | at most 1 dB | 1.56 | slow_lowrc, 1.2 pF on IN and OUT | not met |
+| bandwidth_loads | at least 60 MHz | 57.9 | slow, 1.2 pF on IN, 0.8 pF on OUT | not met |
+| peaking_loads | at most 1 dB | 1.57 | slow_lowrc, 1.2 pF on IN and OUT | not met |
 
 ### Photodiode and load capacitance
 
@@ -113,13 +121,13 @@ The _loads rows sweep the photodiode's capacitance (cpd) and the next stage's lo
 
 | corner | 0.8 / 0.8 pF | 0.8 pF IN / 1.2 pF OUT | 1.2 pF IN / 0.8 pF OUT | 1.2 / 1.2 pF |
 | --- | --- | --- | --- | --- |
-| tt | 85.2, 0.06 | 89.7, 0.30 | 82.8, 0.39 | 85.2, 0.96 |
-| slow | 60.2, 0.07 | 63.4, 0.21 | 58.0, 0.32 | 60.2, 0.64 |
-| slow_cold | 69.7, 0.00 | 75.2, 0.02 | 69.6, 0.11 | 73.8, 0.28 |
-| fast | 118.7, 0.00 | 123.9, 0.50 | 115.1, 0.47 | 116.8, 1.49 |
-| slow_lowrc | 82.1, 0.38 | 82.7, 0.88 | 76.3, 0.84 | 76.0, 1.56 |
+| tt | 85.0, 0.06 | 89.4, 0.31 | 82.5, 0.40 | 84.9, 0.97 |
+| slow | 60.1, 0.08 | 63.2, 0.22 | 57.9, 0.33 | 60.0, 0.64 |
+| slow_cold | 69.5, 0.00 | 74.9, 0.02 | 69.3, 0.11 | 73.5, 0.28 |
+| fast | 118.4, 0.01 | 123.4, 0.52 | 114.7, 0.48 | 116.3, 1.51 |
+| slow_lowrc | 81.8, 0.39 | 82.3, 0.89 | 76.1, 0.84 | 75.7, 1.57 |
 
-So every row holds with both capacitances between 0.8 and 1.2 pF except two cases. With 1.2 pF on IN and 0.8 pF on OUT the bandwidth at slow falls to 58.0 MHz, and with 1.2 pF on both the peaking reaches 1.49 dB at fast and 1.56 dB at slow_lowrc. With both at 1 pF every row holds.
+So every row holds with both capacitances between 0.8 and 1.2 pF except two cases. With 1.2 pF on IN and 0.8 pF on OUT the bandwidth at slow falls to 57.9 MHz, and with 1.2 pF on both the peaking reaches 1.51 dB at fast and 1.57 dB at slow_lowrc. With both at 1 pF every row holds.
 
 ### DC input range
 
@@ -133,7 +141,7 @@ With ALC low the front end is DC-coupled, so DC photocurrent (ambient light) mov
 | fast | at least 30 | none swept | 13.8, 13.8, 13.7, 13.7, 13.6, 13.4, 10.5 |
 | slow_lowrc | 20 | 25 | 15.9, 16.2, 16.5, 17.0, 17.3, 38.2, 142.7 |
 
-The range over every corner with ALC low is therefore 10 uA, set at slow_cold, where the same sweep on commit 3e6f54e, before the servo and the 1% larger Cf, gave 20 uA. The cause of that change was not isolated. At slow and slow_lowrc, past the range M1L runs out of room at 1.08 V, so the output stage's gain falls and the step's edges ride on N2's slow pole. The short settling times above the first miss at slow_cold come from an output that is already clipped, and do not extend the range. With ALC high the servo holds OUT at REF under 0 to 50 uA, and a 10 uA step on 50 uA settles within 20.9 ns at every corner (table above).
+That sweep gave 10 uA at slow_cold, where the same sweep on commit 3e6f54e, before the servo, gave 20 uA. The cause was the servo's prefilter, which hung on OUT in every mode and drew a slowly decaying current from it (see the design failures). With the prefilter on REF while the servo is off, the step bench at slow_cold settles in 21.8 ns on 15 uA and 32.4 ns on 20 uA (`signoff sim` of commit ac4510b, outside CI), so the range there is 15 uA. `make input-range` was not run again, so the table above is the sweep of commit 672eb3b, and the other corners' ranges there still include the prefilter's load. At slow and slow_lowrc, past the range M1L runs out of room at 1.08 V, so the output stage's gain falls and the step's edges ride on N2's slow pole. The short settling times above the first miss at slow_cold come from an output that is already clipped, and do not extend the range. With ALC high the servo holds OUT at REF under 0 to 50 uA, and a 10 uA step on 50 uA settles within 20.9 ns at every corner (table above).
 
 ### Figures that no row gates
 
@@ -187,18 +195,18 @@ Transimpedance of OUT against REF below 200 kHz with ALC high, at dark at the fi
 
 ## Area and layout
 
-Each block is drawn by its own script in layout/, and each is clean in DRC and matches its schematic in LVS in its own configuration, where its locked row runs with it extracted in the full loop (the other blocks as schematics). The macro assembles the five blocks and is extracted whole, with its top-level wiring. Figures from the clean-clone CI run of commit f076285:
+Each block is drawn by its own script in layout/, and each is clean in DRC and matches its schematic in LVS in its own configuration, where its locked row runs with it extracted in the full loop (the other blocks as schematics). The macro assembles the five front-end blocks and is extracted whole, with its top-level wiring. It holds the front end without the calibration, whose blocks are not drawn yet, so its LVS reads spice/amita_frontend.spice, the top without the calibration. Figures from `signoff run` of each configuration in the clean clone of commit da58cab, each ending SIGNOFF PASS:
 
-| cell | area, um2 | extracted wiring, fF | LVS | locked row, worst corner |
-| --- | --- | --- | --- | --- |
-| amita_amp (core) | 8676 | 213 | 11 devices, 7 ports | bandwidth 61.2 MHz at slow |
-| amita_fb (Rf and Cf) | 682 | 15 | 2 devices, 3 ports | bandwidth 62.7 MHz at slow |
-| amita_bias | 23775 | 707 | 47 devices, 14 ports | start-up 9.0 us at slow |
-| amita_replica | 8490 | 41 | 4 devices, 4 ports | noise 19.3 nA at slow |
-| amita_servo | 17715 | 1404 | 64 devices, 8 ports | bandwidth 62.7 MHz at slow, servo off |
-| amita (macro) | 88387 | 2501 | 128 devices, 11 ports | bandwidth 60.7 MHz at slow |
+| cell | area, um2 | extracted wiring, fF | locked row, worst corner |
+| --- | --- | --- | --- |
+| amita_amp (core) | 8676 | 213 | bandwidth 61.0 MHz at slow |
+| amita_fb (Rf and Cf) | 684 | 15 | bandwidth 62.5 MHz at slow |
+| amita_bias | 24735 | 853 | start-up 9.0 us at slow |
+| amita_replica | 8490 | 41 | noise 19.3 nA at slow |
+| amita_servo | 23969 | 2057 | bandwidth 62.6 MHz at slow, servo off |
+| amita (macro, front end) | 103264 | 3300 | bandwidth 60.5 MHz at slow |
 
-The macro's area is its bounding box, of which about a third is empty beside the servo, which stands next to the feedback network to keep IN and OUT short. The MIM capacitors of the bias block's gate lines, the replica and the servo take about 23,000 um2 of it. With ALC low the servo adds 7 fF to IN and 2.3 fF to OUT in its own extraction. Its source MS leaks 2.9 nA into IN at slow with the servo off (0.05 nA at tt), against the plan's budget of 1 nA at 125 C. That is 29 uV on OUT, beside the photodiode's own 0.3 uA of dark current at 125 C (scratch deck of the extracted servo).
+The macro's area is its bounding box, of which about a third is empty beside the servo, which stands next to the feedback network to keep IN and OUT short. The MIM capacitors of the bias block's gate lines, the replica and the servo take about 23,000 um2 of it. With ALC low the servo adds about 10 fF to IN and 8 fF to OUT in its own extraction (its prefilter gates and their wiring included). Its source MS leaks 2.9 nA into IN at slow with the servo off (0.05 nA at tt), against the plan's budget of 1 nA at 125 C. That is 29 uV on OUT, beside the photodiode's own 0.3 uA of dark current at 125 C (scratch deck of the extracted servo).
 
 ![AMITA macro layout](amita_layout.png)
 

@@ -198,7 +198,45 @@ y2 - y1 is formed on the sampling capacitor itself. CsO's left plate stays on OU
 | CLEAR (integrators reset) | 0 of the first counted half of each bit |
 | STROBE (comparator), last half of each bit | 20 and 21 |
 
-Each bit starts with one settling period after its trial code is set, in which the sink toggles and nothing is integrated, and then integrates N periods. The logic's N is 8,960, which the noise of a period asks for at a tail of 0.01% of the step with z of 3 (see below), and a calibration then takes 3 (1 + 8,960) periods of 0.96 us, 25.8 ms. The benches on transistors compile the logic with N of 2, since a transient has no device noise.
+Each bit starts with one settling period after its trial code is set, in which the sink toggles and nothing is integrated, and then integrates N periods. The noise of a period asks for 5,481 (slow_cold) to 9,589 periods a bit (slow_lowrc) for z of 3 at a tail of 0.01% of the step, in the calnoise bench of the clean-clone CI run of commit da58cab, where OUT minus REF carries 0.24 (slow_cold) to 0.33 mV rms (fast) over 1 kHz to 2 GHz. The logic's N is therefore 9,600, and a calibration takes 3 (1 + 9,600) periods of 0.96 us, 27.7 ms. The benches on transistors compile the logic with N of 2, since a transient has no device noise.
+
+The integrators' op-amps are PMOS-input folded cascodes at 10 uA each, with VCM at 0.31 to 0.40 V so that the NMOS switches conduct at every corner. The switch drivers close fast and open in about 10 ns, because a switch that opens in well under a nanosecond leaves a packet that depends on which input it tracked. In scratch decks of the slope block with a programmed OUT (a 100 mV square wave with a known tail), OI1 - OI2 after a bit comes within 0.95 to 1.0 of 2 N G T S at tt, slow, slow_cold and fast, with the right sign at +-0.1% and +-0.02% of the step. Three figures fall short of the plan's budgets there:
+
+| figure | scratch decks | budget |
+| --- | --- | --- |
+| op-amp gain A | 47 dB at slow to 56 dB at slow_cold | A/G at least 2N |
+| A/G with G of 0.2 | 1,160 to 3,050, enough for N up to about 580 | 19,200 for the logic's N of 9,600 |
+| comparator offset | about 20 to 60 uV static in nominal runs, 1.15 mV random (Pelgrom estimate) | a third of the accumulated noise, about 4 mV at the logic's N |
+| auto-zero tracking time constant | about 4 to 5 ns | about 3 ns |
+| capacitance added to OUT and IN while idle | 5.4 to 6.2 fF and 2.7 to 3.2 fF with wiring estimates | about 5 fF each |
+| active current of the sink and the slope block | about 44 uA at tt | |
+
+The op-amps' gain is capped by the NMOS fold and cascode, which have little room with the outputs near VCM. A two-stage or current-mirror op-amp is the next step, together with an auto-zeroed comparator preamplifier, once the calibration is drawn. Until then the logic's full N would see an integrator that forgets most of a bit, so the noise-limited calibration does not yet reach z of 3 (signoff/pending).
+
+A transient has no device noise, so on transistors a calibration runs noise-free with N of 2 periods a bit. There the comparator's static offset is worth 0.025 to 0.075% of the step in tail, against 8 uV of OI1 - OI2 for each 0.01%, so the search can land a code or two from the one with the smallest tail where the tails lie within a few hundredths of a percent, as at tt. The calibration rows judge the chosen code against its neighbours, as the plan's resolution asks.
+
+d_cosim runs the logic in the first analysis of an ngspice run only, and only in a transient that skips the operating point. The calibration bench therefore takes the front end's operating point in a run of its own, with the logic's outputs at their reset values, and starts the calibration's transient from it with `uic` and an `.ic` for every node, with the power-on reset's output set high at the first instant so that the logic starts from its reset. Every other deck that holds the top runs one analysis, in which the logic's outputs read low, which is their idle state.
+
+The noise of a period comes from the calnoise bench: OUT minus REF over 1 kHz to 2 GHz from `.noise`, taken twice for y1, plus the kT/C of a 0.1 pF sampling capacitor for each of the four samples of a period at the corner's temperature. Since ngspice has no periodic noise analysis, this is an estimate from `.noise` of the front end at rest.
+
+### The calibration on transistors
+
+The calibration bench runs a whole calibration at every corner with N of 2, the logic through d_cosim and every analog block as transistors (the five drawn blocks extracted, the calibration's blocks as schematics), then the step bench through the TRIM pins at the chosen code and its neighbours. The cal_tail_excess rows hold the chosen code's worse 30 ns tail within 0.02% of the step of its better neighbour's. Figures of the clean-clone CI run of commit da58cab, tails in % of the step:
+
+| corner | ALC, DC photocurrent | trial codes | chosen | its 30 ns tails, rise / fall | neighbours' worse tails | excess |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | low, 0 | 4, 6, 7 | 7 | -0.020 / -0.019 | 0.014 (6) | 0.006 |
+| slow | low, 0 | 4, 6, 5 | 4 | -0.078 / -0.136 | 0.131 (3), 0.159 (5) | 0.005 |
+| slow_cold | low, 0 | 4, 6, 7 | 7 | +0.015 / +0.004 | 0.023 (6) | -0.008 |
+| fast | low, 0 | 4, 6, 7 | 6 | -0.001 / +0.001 | 0.003 (5), 0.003 (7) | -0.002 |
+| slow_lowrc | low, 0 | 4, 6, 5 | 4 | -0.030 / -0.001 | 0.028 (3), 0.045 (5) | 0.001 |
+| tt | high, 20 uA | 4, 2, 1 | 1 | +0.073 / +0.034 | 0.080 (0), 0.067 (2) | 0.006 |
+| slow | high, 20 uA | 4, 2, 1 | 0 | +0.069 / -0.055 | 0.082 (1) | -0.012 |
+| slow_cold | high, 20 uA | 4, 2, 3 | 3 | +0.064 / +0.024 | 0.074 (2), 0.063 (4) | 0.001 |
+| fast | high, 20 uA | 4, 2, 1 | 1 | +0.074 / +0.041 | 0.077 (0), 0.071 (2) | 0.002 |
+| slow_lowrc | high, 20 uA | 4, 2, 1 | 0 | +0.209 / +0.161 | 0.191 (1) | 0.018 |
+
+Every row is met, but the search does not yet find the code with the smallest tail everywhere. With ALC low the first bit read a positive tail at code 4 at every corner, also at slow, where the step bench gives -0.136% there and the later bits read the sign right. A decision that does not follow the tail points at the start of the calibration: the first bit's single settling period follows the slope block's power-up and the kick that its bias tap gives the IBIAS line, which the front end's gate-line filters (about 1.6 us) pass on slowly. That cause is not yet confirmed, and a longer warm-up before the first bit is the first thing to try. With ALC high the held servo moves the prefilter's input to REF, so the calibration measures the front end without the prefilter's tail, while the step bench with the servo running includes it (about +0.06% at every code). The code that a calibration with ALC high picks therefore suits the held state and not the running servo. signoff/pending keeps both as open items.
 
 ## Headroom and crossings
 
