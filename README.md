@@ -30,7 +30,7 @@ A rising edge on CAL starts a dipole calibration: on-chip logic steps a 10 uA si
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit da58cab, at trim code 4 from the pins unless a row runs a calibration. All five front-end blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop, with the calibration's sink, slope detector and multiplexer present and idle as schematics with estimated wire loads, the logic through d_cosim, and ALC and PD low unless the row says otherwise. That run ended SIGNOFF FAIL: in 2 of the 20 mismatch samples of settling_mismatch and in the model bench at fast the operating point failed, with the servo's prefilter chain floating between its gates. The configuration now sets gshunt to 1e-12, and with it the model bench at fast gives 1.21% and the 20 samples converge (`signoff sim` of the same netlists). The CI stopped at that configuration, and the six configurations of the drawn blocks and the macro then ended SIGNOFF PASS in `signoff run` of the same clone. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from the clean-clone `.ci/run` of commit da58cab, at trim code 4 from the pins unless a row runs a calibration. All five front-end blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop, with the calibration's sink, slope detector and multiplexer present and idle as schematics with estimated wire loads, the logic through d_cosim, and ALC and PD low unless the row says otherwise. That run ended SIGNOFF FAIL: in 2 of the 20 mismatch samples of settling_mismatch and in the model bench at fast the operating point failed, with the servo's prefilter chain floating between its gates. The configuration now sets gshunt to 1e-12, and with it the model bench at fast gives 1.21% and the 20 samples converge, the worst settling 17.7 ns at sample 14 (`signoff sim` of the same netlists). The CI stopped at that configuration, and the six configurations of the drawn blocks and the macro then ended SIGNOFF PASS in `signoff run` of the same clone. Limits are the specification's, except the rows marked as the project's own.
 
 | row | limit | tt | worst | worst at | status |
 | --- | --- | --- | --- | --- | --- |

@@ -283,3 +283,12 @@ A pair of transmission gates now puts the chain's input on OUT only while the se
 ## The calibration's idle parts and the servo's new wiring broke the peaking margin
 
 With the calibration present and idle (about 6 fF on OUT and 3 fF on IN from the sink and the slope block's open switches), the servo's prefilter gates and the servo's IN-OUT wiring moved apart, the peaking at slow_lowrc rose from 0.88 to 0.911 dB, past the project's 0.9 dB margin row (`signoff sim` of the ac bench on the extracted blocks). Cf's side grew from 11.13 to 11.18 um, and the same run gives 0.891 dB at slow_lowrc and 60.67 MHz at slow.
+
+## The held servo joined OUT to REF
+
+On transistors at tt with ALC high and 20 uA, the calibration read a negative tail at code 4 where the step bench shows +0.06% (calibration bench, `signoff sim` on the schematic blocks). The hold shorted OF to RF while the prefilter's input stayed on OUT, so OUT and REF were joined through both 1.2 MOhm chains, and every 100 mV calibration edge moved REF with its own sign by about 72 uV a half-period (scratch deck of the schematic servo with HOLD high).
+The prefilter's gates now follow RUN, EN and not HOLD, so the chain's input goes to REF whenever the servo is off or held. The layout then showed 4 fF of wiring between OUT and the chain's input, which still pushed REF by 37 uV at each edge. The OUT, RUN and chain tracks were reordered, and REF now moves by 0.2 uV a half-period with a 4.5 uV glitch at each edge (extracted servo). The same coupling had loaded OUT with ALC low, so the 30 ns tails at tt fell from -0.025% to -0.003% of the step.
+
+## Operating points failed in a few mismatch samples
+
+In the clean-clone CI run of commit da58cab the operating point failed in samples 16 and 18 of settling_mismatch and in the model bench's block deck at fast, with singular-matrix warnings at nodes inside the servo's prefilter chain, which hangs between two gates, and ngspice's transient fallback failed too. The configuration now sets gshunt to 1e-12 (1 TOhm from every node to ground). With it all 20 samples converge (worst settling 17.7 ns at sample 14) and the model bench at fast gives 1.21%, while the step's 30 ns tails at tt move by under 0.001% of the step (`signoff sim` of the same clone).
