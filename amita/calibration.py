@@ -59,12 +59,12 @@ def read_raw(text):
     nodes = {}
     for (name, kind), value in zip(names, values):
         try:
-            number = float(value)
+            level = float(value)
         except ValueError:
             raise CalibrationError(f"{name}: {value!r} is not a number") from None
         if kind == "voltage" and "#" not in name:
             node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-            nodes[node] = number
+            nodes[node] = level
     if not nodes:
         raise CalibrationError("the raw file holds no node voltage")
     return nodes
