@@ -32,7 +32,14 @@ def rtl_parameters(text, names):
 def duration(params, periods_a_bit):
     """Length of a whole calibration from the CAL edge, with a period to spare."""
     period = 2 * params["HALF"] * CLOCK_S
-    return (3 * (params["SETTLE"] + periods_a_bit) + 1) * period
+    return (params["WARM"] + 3 * (params["SETTLE"] + periods_a_bit) + 1) * period
+
+
+def trial_middles(params, periods_a_bit, start):
+    """Instants in the middle of each trial's own periods, the first after its warm-up."""
+    period = 2 * params["HALF"] * CLOCK_S
+    bit = (params["SETTLE"] + periods_a_bit) * period
+    return [start + params["WARM"] * period + (trial + 0.5) * bit for trial in range(3)]
 
 
 def read_raw(text):
@@ -132,7 +139,7 @@ def calibrate(root, folder, params, vdd):
     rtl = os.path.join(root, "rtl", "amita_cal.sv")
     try:
         with open(rtl) as handle:
-            timing = rtl_parameters(handle.read(), ["HALF", "SETTLE"])
+            timing = rtl_parameters(handle.read(), ["HALF", "SETTLE", "WARM"])
     except OSError as error:
         raise CalibrationError(f"{rtl}: {error.strerror}") from None
 
@@ -164,10 +171,10 @@ write operating.raw all
 
     # The logic runs in a transient that skips the operating point, so the transient starts from
     # the one above. The power-on reset's output starts high, so the logic starts from its reset.
+    # The final code is read at the calibration's end, and the transient runs 20 ns past it, so
+    # that the reading never falls on the transient's last, rounded time point.
     stop = CAL_AT_S + duration(timing, SHORT_N)
-    period = 2 * timing["HALF"] * CLOCK_S
-    bit = (timing["SETTLE"] + SHORT_N) * period
-    instants = [CAL_AT_S + (trial + 0.5) * bit for trial in range(3)] + [stop]
+    instants = trial_middles(timing, SHORT_N, CAL_AT_S) + [stop]
     clocked = dict(params, clk_on=1, clk_at=f"{CLOCK_S:.3g}", clk_period=f"{CLOCK_S:.3g}",
                    cal_at=f"{CAL_AT_S:.3g}", cal_end=1)
 
@@ -175,13 +182,13 @@ write operating.raw all
     measures = ""
     for index, instant in enumerate(instants):
         for line in ("code2", "code1", "code0"):
-            measures += f"meas tran {line}_at{index}_v find v(xdut.{line}) at={instant:.4g}\n"
+            measures += f"meas tran {line}_at{index}_v find v(xdut.{line}) at={instant:.6g}\n"
     body = f"""
 {initial_conditions(nodes, "xdut.rst", vdd)}
 .control
 save xdut.code2 xdut.code1 xdut.code0 cal_done out ref
-tran 0.1n {stop:.4g} 0 0.5n uic
-{measures}meas tran done_v find v(cal_done) at={stop:.4g}
+tran 0.1n {stop + 20e-9:.6g} 0 0.5n uic
+{measures}meas tran done_v find v(cal_done) at={stop:.6g}
 .endc
 .end
 """

@@ -225,7 +225,7 @@ print in_rms_na
 def loop_deck(root, folder):
     return f"""* AMITA model bench: the transistors' closed loop
 {deck.header()}
-{deck.design(root, folder, _netlist())}
+{deck.design(root, folder, deck.netlist_path())}
 .include {root}/bench/photodiode.spice
 .include {root}/bench/fixture.spice
 .include {root}/bench/calpins.spice

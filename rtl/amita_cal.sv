@@ -4,13 +4,15 @@
 // search over code2..0, MSB first, with the trial code driving the trim leg (sel high). For every trial
 // the sink toggles in half-periods of HALF cycles: SETTLE periods with the integrators held in auto-zero,
 // then N periods in which the slope block integrates y2 - y1 in butterfly order, and the comparator's
-// sign keeps or clears the bit. Every output is registered and idles low.
+// sign keeps or clears the bit. The first trial settles WARM periods longer, while the slope block's
+// bias and reference lines come up from power-down. Every output is registered and idles low.
 
 module amita_cal #(
     parameter int HALF = 24,
     parameter int Y1 = 2,
     parameter int Y2 = HALF - 2,
     parameter int SETTLE = 1,
+    parameter int WARM = 3,
     parameter int N = 9600
 ) (
     input  logic clk,
@@ -32,7 +34,7 @@ module amita_cal #(
     output logic done
 );
 
-    localparam int PERIODS = SETTLE + N;
+    localparam int PERIODS = WARM + SETTLE + N;
     localparam int CYCLE_WIDTH = HALF > 1 ? $clog2(HALF) : 1;
     localparam int PERIOD_WIDTH = PERIODS > 1 ? $clog2(PERIODS) : 1;
 
@@ -40,8 +42,11 @@ module amita_cal #(
     localparam logic [CYCLE_WIDTH-1:0] Y1_CYCLE = CYCLE_WIDTH'(Y1);
     localparam logic [CYCLE_WIDTH-1:0] Y2_CYCLE = CYCLE_WIDTH'(Y2);
     localparam logic [CYCLE_WIDTH-1:0] STROBE_CYCLE = CYCLE_WIDTH'(Y2 - 2);
+    // the first counted and the last period of a trial, the first trial's (trial 2) and the others'
     localparam logic [PERIOD_WIDTH-1:0] FIRST_COUNTED = PERIOD_WIDTH'(SETTLE);
-    localparam logic [PERIOD_WIDTH-1:0] LAST_PERIOD = PERIOD_WIDTH'(PERIODS - 1);
+    localparam logic [PERIOD_WIDTH-1:0] LAST_PERIOD = PERIOD_WIDTH'(SETTLE + N - 1);
+    localparam logic [PERIOD_WIDTH-1:0] WARM_COUNTED = PERIOD_WIDTH'(WARM + SETTLE);
+    localparam logic [PERIOD_WIDTH-1:0] WARM_LAST = PERIOD_WIDTH'(PERIODS - 1);
 
     logic cal_meta, cal_sync, cal_last;
     logic start, pending, begin_run;
@@ -60,6 +65,12 @@ module amita_cal #(
     logic [1:0] trial_next;
     logic [2:0] code_next;
     logic counting_next, sample;
+    logic [PERIOD_WIDTH-1:0] counted_from, last_period, counted_from_next, last_period_next;
+
+    assign counted_from = trial == 2'd2 ? WARM_COUNTED : FIRST_COUNTED;
+    assign last_period = trial == 2'd2 ? WARM_LAST : LAST_PERIOD;
+    assign counted_from_next = trial_next == 2'd2 ? WARM_COUNTED : FIRST_COUNTED;
+    assign last_period_next = trial_next == 2'd2 ? WARM_LAST : LAST_PERIOD;
 
     // CAL synchroniser and edge
     always_ff @(posedge clk or posedge rst) begin
@@ -104,7 +115,7 @@ module amita_cal #(
                 cycle_next = '0;
                 falling_next = ~falling;
                 if (falling) begin
-                    if (period == LAST_PERIOD) begin
+                    if (period == last_period) begin
                         period_next = '0;
                         code_next[trial] = decision;
                         if (trial == 2'd0) begin
@@ -124,8 +135,8 @@ module amita_cal #(
             end
         end
 
-        counting_next = period_next >= FIRST_COUNTED;
-        sample = running && falling && period == LAST_PERIOD && cycle == STROBE_CYCLE;
+        counting_next = period_next >= counted_from_next;
+        sample = running && falling && period == last_period && cycle == STROBE_CYCLE;
     end
 
     // state
@@ -176,8 +187,8 @@ module amita_cal #(
             flip <= running_next & falling_next;
             az <= running_next & (~counting_next | cycle_next < Y1_CYCLE | cycle_next == LAST_CYCLE);
             integ <= running_next & counting_next & cycle_next > Y1_CYCLE & cycle_next < Y2_CYCLE;
-            clear <= running_next & ~falling_next & period_next == FIRST_COUNTED & cycle_next == '0;
-            strobe <= running_next & falling_next & period_next == LAST_PERIOD
+            clear <= running_next & ~falling_next & period_next == counted_from_next & cycle_next == '0;
+            strobe <= running_next & falling_next & period_next == last_period_next
                       & (cycle_next == STROBE_CYCLE | cycle_next == STROBE_CYCLE + 1'b1);
             sel <= sel | begin_run;
             {code2, code1, code0} <= code_next;

@@ -3,7 +3,7 @@ import os
 import pytest
 
 from amita.calibration import (CalibrationError, code_of, duration, initial_conditions, neighbours, read_raw,
-                               rtl_parameters, tail_excess)
+                               rtl_parameters, tail_excess, trial_middles)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "calibration")
 
@@ -14,11 +14,15 @@ def raw(name):
 
 
 def test_rtl_parameters_and_duration():
-    text = "module amita_cal #(\n  parameter int HALF = 24,\n  parameter int unsigned SETTLE = 1,\n  parameter N = 8960\n)"
-    params = rtl_parameters(text, ["HALF", "SETTLE", "N"])
-    assert params == {"HALF": 24, "SETTLE": 1, "N": 8960}
-    # three bits of one settling and two counted periods, one to spare, 960 ns a period
-    assert duration(params, 2) == pytest.approx(10 * 960e-9)
+    text = ("module amita_cal #(\n  parameter int HALF = 24,\n  parameter int unsigned SETTLE = 1,\n"
+            "  parameter int WARM = 3,\n  parameter N = 8960\n)")
+    params = rtl_parameters(text, ["HALF", "SETTLE", "WARM", "N"])
+    assert params == {"HALF": 24, "SETTLE": 1, "WARM": 3, "N": 8960}
+    # three warm-up periods, three bits of one settling and two counted periods, one to spare,
+    # 960 ns a period
+    assert duration(params, 2) == pytest.approx(13 * 960e-9)
+    # each trial's middle, 1.5 periods into its three, after the warm-up
+    assert trial_middles(params, 2, 100e-9) == pytest.approx([100e-9 + (3 + 1.5 + 3 * k) * 960e-9 for k in range(3)])
     with pytest.raises(CalibrationError, match="declares no HALF"):
         rtl_parameters("parameter int SETTLE = 1", ["HALF", "SETTLE"])
 

@@ -52,3 +52,17 @@ def test_bench_body_puts_parameters_last(tmp_path):
         bench_body(root, "open")
     with pytest.raises(DeckError, match="No such file"):
         bench_body(root, "missing")
+
+
+def test_model_loop_deck_reads_the_signoff_netlist(tmp_path, monkeypatch):
+    from amita.model import loop_deck
+    root, netlist = make_root(tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", netlist)
+    text = loop_deck(root, str(tmp_path / "run"))
+    assert f".include {netlist}" in text and ".lib models tt" in text
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(DeckError, match="SIGNOFF_NETLIST"):
+        loop_deck(root, str(tmp_path / "run"))

@@ -7,9 +7,10 @@ module cal_bench;
     parameter int Y1 = 2;
     parameter int Y2 = HALF - 2;
     parameter int SETTLE = 1;
+    parameter int WARM = 3;
     parameter int N = 2;
 
-    localparam int RUN_CYCLES = 3 * (SETTLE + N) * 2 * HALF;
+    localparam int RUN_CYCLES = (3 * (SETTLE + N) + WARM) * 2 * HALF;
     localparam int CYCLE_LIMIT = 2 * RUN_CYCLES + 100;
     localparam int SHOWN = 20;
 
@@ -21,7 +22,7 @@ module cal_bench;
     wire [2:0] code = {code2, code1, code0};
     wire [12:0] outputs = {active, sink, az, integ, flip, clear, strobe, hold, sel, code2, code1, code0, done};
 
-    amita_cal #(.HALF(HALF), .Y1(Y1), .Y2(Y2), .SETTLE(SETTLE), .N(N)) dut (.*);
+    amita_cal #(.HALF(HALF), .Y1(Y1), .Y2(Y2), .SETTLE(SETTLE), .WARM(WARM), .N(N)) dut (.*);
     slope_model slope (.*);
 
     always #10 clk = ~clk;
@@ -94,7 +95,7 @@ module cal_bench;
             settle_halves++;
         end
         if (strobe_seen) begin
-            if (settle_halves != 2 * SETTLE || counted_halves != 2 * N)
+            if (settle_halves != 2 * (decisions == 0 ? WARM + SETTLE : SETTLE) || counted_halves != 2 * N)
                 fail($sformatf("bit of %0d settling and %0d counted halves", settle_halves, counted_halves));
             decisions++;
             settle_halves = 0;
@@ -197,7 +198,7 @@ module cal_bench;
             held_sel = 1'b0;
             held_done = 1'b0;
         end else if (beginning) begin
-            if (outputs !== {1'b1, 1'b1, 1'b1, 1'b0, 1'b0, SETTLE == 0, 1'b0, 1'b1, 1'b1, 3'b100, 1'b0})
+            if (outputs !== {1'b1, 1'b1, 1'b1, 1'b0, 1'b0, WARM + SETTLE == 0, 1'b0, 1'b1, 1'b1, 3'b100, 1'b0})
                 fail($sformatf("outputs %b after the synchronised CAL edge", outputs));
             running = 1'b1;
             finished = 1'b0;

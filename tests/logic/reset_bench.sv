@@ -4,9 +4,10 @@
 module reset_bench;
 
     parameter int SETTLE = 1;
+    parameter int WARM = 3;
     parameter int N = 2;
 
-    localparam int RUN_CYCLES = 3 * (SETTLE + N) * 2 * 24;
+    localparam int RUN_CYCLES = (3 * (SETTLE + N) + WARM) * 2 * 24;
     localparam int SHOWN = 20;
 
     logic clk = 1'b0;
@@ -17,7 +18,7 @@ module reset_bench;
     logic active, sink, az, integ, flip, clear, strobe, hold, sel, code2, code1, code0, done;
     wire [12:0] outputs = {active, sink, az, integ, flip, clear, strobe, hold, sel, code2, code1, code0, done};
 
-    amita_cal #(.SETTLE(SETTLE), .N(N)) dut (.*);
+    amita_cal #(.SETTLE(SETTLE), .WARM(WARM), .N(N)) dut (.*);
 
     always #10 if (running_clock) clk = ~clk;
 

@@ -14,10 +14,10 @@ RTL = ROOT / 'rtl' / 'amita_cal.sv'
 # top module, sources beside this script, parameter sets, and the figures summed over them
 TESTS = {
     'bench': ('cal_bench', ['slope_model.sv', 'cal_bench.sv'],
-              [{'SETTLE': 1, 'N': 2}, {'SETTLE': 2, 'N': 3}],
+              [{'SETTLE': 1, 'WARM': 3, 'N': 2}, {'SETTLE': 2, 'WARM': 0, 'N': 3}, {'SETTLE': 1, 'WARM': 1, 'N': 2}],
               ['cases', 'failures']),
     'reset': ('reset_bench', ['reset_bench.sv'],
-              [{'SETTLE': 1, 'N': 2}],
+              [{'SETTLE': 1, 'WARM': 3, 'N': 2}],
               ['samples', 'high', 'unknown']),
 }
 

@@ -92,7 +92,7 @@ The noise with ALC high at dark misses 25 nA at slow_lowrc by 0.36 nA and stands
 
 ### Dipole calibration
 
-A rising edge on CAL starts a calibration, with CLK at 50 MHz from the edge until CAL_DONE. A calibration takes 3 (1 + N) periods of 0.96 us, 27.7 ms at the logic's N of 9,600 periods a bit. It runs in the dark or under ambient light with either ALC mode, and with ALC high the servo is held while it runs. From the synchronised CAL edge on, the logic's code drives the trim leg in place of the TRIM pins, the trial codes first and then the result, with CAL_DONE high, until PD or the next CAL. A CAL edge during a calibration restarts it at the end of the current half-period.
+A rising edge on CAL starts a calibration, with CLK at 50 MHz from the edge until CAL_DONE. A calibration takes 3 + 3 (1 + N) periods of 0.96 us, 27.7 ms at the logic's N of 9,600 periods a bit. It runs in the dark or under ambient light with either ALC mode, and with ALC high the servo is held while it runs. From the synchronised CAL edge on, the logic's code drives the trim leg in place of the TRIM pins, the trial codes first and then the result, with CAL_DONE high, until PD or the next CAL. A CAL edge during a calibration restarts it at the end of the current half-period.
 
 On transistors the calibration runs noise-free with N of 2 periods a bit, and its rows hold the chosen code's worse 30 ns tail within 0.02% of the step of its better neighbour's at every corner (calibration bench, CI run of commit da58cab; the design description gives each corner's codes and tails). The search does not yet find the code with the smallest tail everywhere: with ALC low its first bit reads a positive tail at every corner, and with ALC high it calibrates the front end with the servo held, without the prefilter's tail of about +0.06% that the running servo adds. Both stand in signoff/pending.
 

@@ -207,7 +207,7 @@ y2 - y1 is formed on the sampling capacitor itself. CsO's left plate stays on OU
 | CLEAR (integrators reset) | 0 of the first counted half of each bit |
 | STROBE (comparator), last half of each bit | 20 and 21 |
 
-Each bit starts with one settling period after its trial code is set, in which the sink toggles and nothing is integrated, and then integrates N periods. The noise of a period asks for 5,481 (slow_cold) to 9,589 periods a bit (slow_lowrc) for z of 3 at a tail of 0.01% of the step, in the calnoise bench of the clean-clone CI run of commit da58cab, where OUT minus REF carries 0.24 (slow_cold) to 0.33 mV rms (fast) over 1 kHz to 2 GHz. The logic's N is therefore 9,600, and a calibration takes 3 (1 + 9,600) periods of 0.96 us, 27.7 ms. The benches on transistors compile the logic with N of 2, since a transient has no device noise.
+Each bit starts with one settling period after its trial code is set, in which the sink toggles and nothing is integrated, and then integrates N periods. The first bit has three more settling periods ahead of it (WARM), since the integrators' reference VCM comes up from power-down through its diode onto about 1 pF and needs about 2 us to come within a few microvolts of its level (design failures). The noise of a period asks for 5,481 (slow_cold) to 9,589 periods a bit (slow_lowrc) for z of 3 at a tail of 0.01% of the step, in the calnoise bench of the clean-clone CI run of commit da58cab, where OUT minus REF carries 0.24 (slow_cold) to 0.33 mV rms (fast) over 1 kHz to 2 GHz. The logic's N is therefore 9,600, and a calibration takes 3 + 3 (1 + 9,600) periods of 0.96 us, 27.7 ms. The benches on transistors compile the logic with N of 2, since a transient has no device noise.
 
 The integrators' op-amps are PMOS-input folded cascodes at 10 uA each, with VCM at 0.31 to 0.40 V so that the NMOS switches conduct at every corner. The switch drivers close fast and open in about 10 ns, because a switch that opens in well under a nanosecond leaves a packet that depends on which input it tracked. In scratch decks of the slope block with a programmed OUT (a 100 mV square wave with a known tail), OI1 - OI2 after a bit comes within 0.95 to 1.0 of 2 N G T S at tt, slow, slow_cold and fast, with the right sign at +-0.1% and +-0.02% of the step. Three figures fall short of the plan's budgets there:
 
