@@ -9,7 +9,8 @@ from amita import ngspice
 
 TAILS = ("tail30_rise_pct", "tail100_rise_pct", "tail30_fall_pct", "tail100_fall_pct")
 CORNERS = ("tt", "slow", "slow_cold", "fast", "slow_lowrc")
-RUN = re.compile(r"^(?P<corner>[a-z_]+?)(?:_(?:sample_?|s)(?P<sample>\d+))?_trim_(?P<code>\d+)(?:\.0)?$")
+# signoff sim names a run CORNER_trim_CODE.0, and a mismatch sample's CORNER_trim_CODE.0_sample_K
+RUN = re.compile(r"^(?P<corner>[a-z_]+?)_trim_(?P<code>\d+)(?:\.0)?(?:_sample_(?P<sample>\d+))?$")
 
 
 class TrimError(RuntimeError):

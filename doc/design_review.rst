@@ -82,7 +82,7 @@ Rows 49 to 53 are failing cases met while the calibration was built, each measur
    * - 13
      - 2 uA long-channel trim units move P22 against its zero by about 1% a code.
      - misses the trim's purpose
-     - The legs are short 4 uA sources whose output conductance loads N2. The step's 30 ns tail at tt moves from +0.022% at code 0 to -0.016% at code 7, through zero between codes 4 and 5 (`make trim` on the drawn blocks).
+     - The legs are short 4 uA sources whose output conductance loads N2. The step's 30 ns rise tail at tt moves from +0.018% at code 0 to -0.020% at code 7, through zero between codes 2 and 3, and the worse tail at slow from 0.060% to 0.199% (`make trim` on the tree of commit 9ff5274, with the calibration present and idle).
      - ``make trim``
    * - 14
      - The order reduction held at typical only. The openloop phase reached -113 degrees at slow_cold and -64 degrees at slow, because MF's and M1F's currents followed IN's gate voltage (MF 35 to 97 uA).

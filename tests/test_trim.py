@@ -14,6 +14,7 @@ def sweep(corner, sample, values):
 def test_parse_run_names():
     assert parse_run("slow_cold_trim_3.0") == ("slow_cold", None, 3)
     assert parse_run("tt_trim_7") == ("tt", None, 7)
+    assert parse_run("tt_trim_0.0_sample_10") == ("tt", 10, 0)
     with pytest.raises(TrimError, match="not a run of the trim sweep"):
         parse_run("nokit_trim_3.0")
     with pytest.raises(TrimError, match="not a run"):

@@ -96,31 +96,41 @@ TRIM2 to TRIM0 switch 0 to 7 units of a 4 uA leg from the bias block into N2.
 The legs are short (0.2 um) PMOS sources, so their output conductance loads N2 and raises P22, while the stage 3 zero, a ratio of transconductances over C3, stays. A long-channel leg only added current, which moves P22 and its zero together.
 Each code costs about 0.2 dB of DC gain.
 
-`make trim` runs the step bench at every code at the five corners and over ten mismatch samples at tt (bench/trim.toml, mismatch off at the corners). A tail is the output's error against its own final level, in % of the step and positive beyond it, 30 ns and 100 ns after the edge's 50% point. The figures below come from the sweep's corners on commit d8f2f58, the front end with the calibration present and idle, run outside CI. Its last three codes at slow_lowrc had not finished, and the ten mismatch samples at tt were started but stopped to free the cores for CI, so they are not recorded here.
+`make trim` runs the step bench at every code at the five corners and over ten mismatch samples at tt (bench/trim.toml, mismatch off at the corners). A tail is the output's error against its own final level, in % of the step and positive beyond it, 30 ns and 100 ns after the edge's 50% point. The figures below come from the whole sweep, run outside CI on the tree of commit 9ff5274 (the front end with the calibration present and idle, the step bench's 100 ps time-step ceiling), and its summary build/trim/trim.md.
 
 | code | tt, 30 ns rise / fall | slow, 30 ns rise / fall | slow_cold, 30 ns rise / fall | fast, 30 ns rise / fall | slow_lowrc, 30 ns rise / fall |
 | --- | --- | --- | --- | --- | --- |
-| 0 | +0.0175 / +0.0203 | +0.0085 / -0.0595 | +0.0701 / +0.0433 | +0.0118 / +0.0151 | +0.0177 / +0.0397 |
-| 1 | +0.0104 / +0.0128 | -0.0214 / -0.0862 | +0.0586 / +0.0351 | +0.0088 / +0.0120 | +0.0004 / +0.0247 |
-| 2 | +0.0048 / +0.0070 | -0.0445 / -0.1067 | +0.0502 / +0.0291 | +0.0064 / +0.0095 | -0.0124 / +0.0137 |
-| 3 | -0.0018 / +0.0000 | -0.0723 / -0.1312 | +0.0403 / +0.0220 | +0.0037 / +0.0067 | -0.0284 / -0.0003 |
-| 4 | -0.0031 / -0.0013 | -0.0777 / -0.1359 | +0.0391 / +0.0214 | +0.0029 / +0.0059 | -0.0297 / -0.0010 |
-| 5 | -0.0093 / -0.0078 | -0.1041 / -0.1591 | +0.0300 / +0.0149 | +0.0005 / +0.0033 | -0.0449 / -0.0145 |
-| 6 | -0.0141 / -0.0129 | -0.1247 / -0.1770 | +0.0234 / +0.0102 | -0.0014 / +0.0014 | -0.0563 / -0.0245 |
-| 7 | -0.0199 / -0.0189 | -0.1496 / -0.1986 | +0.0155 / +0.0044 | -0.0035 / -0.0009 | not run |
+| 0 | +0.0176 / +0.0204 | +0.0083 / -0.0599 | +0.0700 / +0.0433 | +0.0119 / +0.0153 | +0.0181 / +0.0402 |
+| 1 | +0.0104 / +0.0128 | -0.0216 / -0.0865 | +0.0585 / +0.0351 | +0.0089 / +0.0122 | +0.0008 / +0.0252 |
+| 2 | +0.0049 / +0.0070 | -0.0447 / -0.1070 | +0.0502 / +0.0291 | +0.0065 / +0.0097 | -0.0121 / +0.0142 |
+| 3 | -0.0018 / +0.0001 | -0.0725 / -0.1315 | +0.0402 / +0.0220 | +0.0039 / +0.0069 | -0.0280 / +0.0002 |
+| 4 | -0.0030 / -0.0013 | -0.0779 / -0.1362 | +0.0391 / +0.0214 | +0.0031 / +0.0061 | -0.0293 / -0.0004 |
+| 5 | -0.0092 / -0.0078 | -0.1043 / -0.1594 | +0.0300 / +0.0149 | +0.0007 / +0.0036 | -0.0445 / -0.0139 |
+| 6 | -0.0141 / -0.0129 | -0.1249 / -0.1773 | +0.0233 / +0.0102 | -0.0012 / +0.0016 | -0.0559 / -0.0239 |
+| 7 | -0.0198 / -0.0189 | -0.1498 / -0.1989 | +0.0155 / +0.0044 | -0.0033 / -0.0007 | -0.0702 / -0.0368 |
 
 | code | tt, 100 ns rise / fall | slow, 100 ns rise / fall | slow_cold, 100 ns rise / fall | fast, 100 ns rise / fall | slow_lowrc, 100 ns rise / fall |
 | --- | --- | --- | --- | --- | --- |
 | 0 | -0.0004 / +0.0002 | -0.0207 / -0.0173 | +0.0038 / +0.0040 | -0.0003 / -0.0001 | -0.0151 / -0.0125 |
-| 1 | -0.0016 / -0.0010 | -0.0257 / -0.0219 | +0.0024 / +0.0027 | -0.0006 / -0.0004 | -0.0188 / -0.0160 |
-| 2 | -0.0024 / -0.0018 | -0.0292 / -0.0253 | +0.0015 / +0.0019 | -0.0008 / -0.0006 | -0.0214 / -0.0184 |
-| 3 | -0.0034 / -0.0027 | -0.0335 / -0.0293 | +0.0005 / +0.0009 | -0.0011 / -0.0008 | -0.0245 / -0.0214 |
-| 4 | -0.0035 / -0.0029 | -0.0338 / -0.0295 | +0.0003 / +0.0007 | -0.0011 / -0.0009 | -0.0246 / -0.0215 |
-| 5 | -0.0043 / -0.0036 | -0.0377 / -0.0333 | -0.0005 / -0.0001 | -0.0013 / -0.0010 | -0.0274 / -0.0242 |
+| 1 | -0.0016 / -0.0010 | -0.0256 / -0.0219 | +0.0024 / +0.0027 | -0.0006 / -0.0004 | -0.0188 / -0.0160 |
+| 2 | -0.0024 / -0.0018 | -0.0291 / -0.0253 | +0.0015 / +0.0019 | -0.0008 / -0.0006 | -0.0214 / -0.0184 |
+| 3 | -0.0033 / -0.0027 | -0.0334 / -0.0293 | +0.0004 / +0.0009 | -0.0011 / -0.0008 | -0.0245 / -0.0214 |
+| 4 | -0.0035 / -0.0029 | -0.0337 / -0.0295 | +0.0004 / +0.0007 | -0.0011 / -0.0009 | -0.0246 / -0.0215 |
+| 5 | -0.0043 / -0.0036 | -0.0376 / -0.0333 | -0.0005 / -0.0001 | -0.0013 / -0.0010 | -0.0274 / -0.0242 |
 | 6 | -0.0048 / -0.0042 | -0.0405 / -0.0359 | -0.0011 / -0.0007 | -0.0014 / -0.0011 | -0.0294 / -0.0261 |
-| 7 | -0.0055 / -0.0048 | -0.0441 / -0.0392 | -0.0018 / -0.0013 | -0.0015 / -0.0013 | not run |
+| 7 | -0.0055 / -0.0048 | -0.0441 / -0.0392 | -0.0018 / -0.0013 | -0.0015 / -0.0013 | -0.0320 / -0.0284 |
 
-The tails move monotonically with the code at every corner. The code with the smallest worse 30 ns tail is 3 at tt (0.0018%, against 0.0031% at the held code 4), 0 at slow (0.060% against 0.136%), 7 at slow_cold (0.016% against 0.039%) and 6 at fast (0.0014% against 0.0059%). So the best code sits at the end of the range at slow and slow_cold, and a calibration would buy about a factor of two there. At tt and fast every code lies within about 0.02% of the step. Before the servo's prefilter was taken off OUT (see the design failures) the same sweep on commit 70c5ab7 gave +0.05 to +0.09% at tt at every code.
+The tails move monotonically with the code at every corner. The code with the smallest worse 30 ns tail is 3 at tt (0.0018%, against 0.0030% at the held code 4), 0 at slow (0.060% against 0.136%), 7 at slow_cold (0.016% against 0.039%), 6 at fast (0.0016% against 0.0061%) and 2 at slow_lowrc (0.014% against 0.029%). So the best code sits at the end of the range at slow and slow_cold, and a calibration buys about a factor of two there. At tt and fast every code lies within about 0.02% of the step.
+
+Over the ten mismatch samples at tt the best code spreads over the whole range:
+
+| sample at tt | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| best code | 2 | 1 | 5 | 1 | 3 | 0 | 5 | 4 | 1 | 0 |
+| its worse 30 ns tail, % | 0.0027 | 0.0054 | 0.0049 | 0.0057 | 0.0045 | 0.0068 | 0.0030 | 0.0037 | 0.0053 | 0.0163 |
+| code 4's, % | 0.0107 | 0.0206 | 0.0110 | 0.0202 | 0.0063 | 0.0259 | 0.0068 | 0.0037 | 0.0156 | 0.0417 |
+
+Mismatch moves the tail at code 4 up to 0.042% at tt, and the best code brings every sample to within 0.017%. Before the servo's prefilter was taken off OUT (see the design failures) the same sweep on commit 70c5ab7 gave +0.05 to +0.09% at tt at every code.
 
 ## Bias, replica and feedback
 

@@ -305,3 +305,7 @@ The logic now has a warm-up of WARM = 3 periods ahead of the first bit's settlin
 ## CI took 53 minutes
 
 The clean-clone CI runs of commits da58cab and 1efc3f6 took 3,214 and 3,202 s, against the 30 minutes that the issue allows. The amita configuration's spec check alone took 3,110 s, 20,000 s of simulation over eight workers: the calibration bench 9,000 s and the step bench 7,900 s. The step bench's transient sat at its 20 ps time-step ceiling over the whole 800 ns, 40,000 points, and spent 88% of its time loading the matrix. At tt a ceiling of 100 ps moved the 30 ns tails by under 0.0001% of the step and the settling time by 0.001 ns, and took 49 s instead of 254 s; the step bench and, through it, the calibration bench's three step runs now use it. KLU in place of the default sparse solver saved only 10%, and a 1 ns ceiling in the calibration's own transient moved OI1 - OI2 at the strobes by 3 uV, about 0.004% of the step in tail, for a third less time, so neither was taken.
+
+## The trim summary did not read the mismatch samples
+
+The first whole `make trim` (tree of commit 9ff5274) ran every corner and all ten samples, then stopped in its summary: amita.trim expected a sample's run folder to be named with the sample ahead of the code, while `signoff sim` names it tt_trim_0.0_sample_1. The pattern now reads the name as `signoff sim` writes it, a unit test holds that name, and the summary of the same runs is in the design description's Trim section.
