@@ -8,7 +8,7 @@ Rows 9 to 13 come from a review of the rules for the corners, and rows 14 to 18 
 Rows 19 to 23 come from the review of the plan's later steps, the ambient-light servo with power-down and the dipole calibration mode, and rows 24 to 28 from the review of the resized calibration mode.
 Rows 29 to 36 are failing cases met while the servo and power-down were designed, each measured on a scratch deck of the schematic before its fix.
 Rows 37 to 40 come from running the landed servo and power-down outside CI and from a first trial of d_cosim. Rows 41 to 48 of that review cover the four-stage core and the differential version, which are not built, and are not listed here.
-Rows 49 to 53 are failing cases met while the calibration was built, each measured before its fix.
+Rows 49 to 54 are failing cases met while the calibration was built, each measured before its fix.
 
 .. list-table::
    :header-rows: 1
@@ -230,17 +230,22 @@ Rows 49 to 53 are failing cases met while the calibration was built, each measur
      - HOLD also moves the chain's input to REF.
      - cal_tail_excess_alc row at every corner
    * - 51
-     - The integrators' folded-cascode op-amps reach 47 to 56 dB with their outputs near VCM (0.31 to 0.40 V), so A/G is 1,160 to 3,050 with G of 0.2, which serves N up to about 580 periods a bit against the logic's 8,960.
+     - The integrators' folded-cascode op-amps reach 47 to 56 dB with their outputs near VCM (0.31 to 0.40 V), so A/G is 1,160 to 3,050 with G of 0.2, which serves N up to about 580 periods a bit against the logic's 9,600.
      - costs z in the noise-limited calibration
      - Not fixed: a two-stage op-amp or a current-mirror op-amp is the next step, with the calibration drawn.
      - signoff/pending (amita_slope)
    * - 52
      - The comparator keeps a static offset of about 20 to 60 uV in nominal runs, so at two periods a bit it reads a tail of -0.02% of the step as positive.
      - costs resolution on transistors
-     - Not fixed: an auto-zeroed preamplifier is the next step.
+     - Not fixed: an auto-zeroed preamplifier is the next step. At tt the calibration picks code 6 where the trim sweep's best is 3 (CI run of 6b69ec9).
      - cal_tail_excess rows at every corner
    * - 53
      - A CAL edge during a calibration restarted it at once, so az could rise and integ fall on the same clock edge, and flip could change while integ was high.
      - corrupts a transfer
      - A CAL edge during a calibration acts at the end of the current half-period.
      - logic_bench row
+   * - 54
+     - The first bit's single settling period starts with the slope block just out of power-down. Its integrators' reference VCM comes up through a diode onto about 1 pF and is 2 mV short of its level at the first counted period, so at every corner with ALC low the first bit read a positive tail at code 4, at slow against -0.136% in the step bench.
+     - defeats the search's first bit
+     - Three warm-up periods (WARM) ahead of the first bit, with the sink toggling and the integrators in auto-zero; 2.9 us on a 27.7 ms calibration. At slow the search then goes 4, 2, 1 to code 0, the best code there.
+     - logic_bench row (the first bit's settling halves) and the calibration bench's trial codes at every corner

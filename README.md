@@ -30,7 +30,7 @@ A rising edge on CAL starts a dipole calibration: on-chip logic steps a 10 uA si
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit da58cab, at trim code 4 from the pins unless a row runs a calibration. All five front-end blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop, with the calibration's sink, slope detector and multiplexer present and idle as schematics with estimated wire loads, the logic through d_cosim, and ALC and PD low unless the row says otherwise. That run ended SIGNOFF FAIL: in 2 of the 20 mismatch samples of settling_mismatch and in the model bench at fast the operating point failed, with the servo's prefilter chain floating between its gates. The configuration now sets gshunt to 1e-12, and with it the model bench at fast gives 1.21% and the 20 samples converge, the worst settling 17.7 ns at sample 14 (`signoff sim` of the same netlists). The CI stopped at that configuration, and the six configurations of the drawn blocks and the macro then ended SIGNOFF PASS in `signoff run` of the same clone. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from the clean-clone `.ci/run` of commit 6b69ec9, at trim code 4 from the pins unless a row runs a calibration. All five front-end blocks are drawn, and every row of signoff/amita.toml runs on their extracted netlists in the full loop, with the calibration's sink, slope detector and multiplexer present and idle as schematics with estimated wire loads, the logic through d_cosim, and ALC and PD low unless the row says otherwise. That run exited 0 after 23 min 15 s: the models configuration ended SIGNOFF OPEN, with every failed row on signoff/pending, and the six configurations of the drawn blocks and the macro ended SIGNOFF PASS. Limits are the specification's, except the rows marked as the project's own.
 
 | row | limit | tt | worst | worst at | status |
 | --- | --- | --- | --- | --- | --- |
@@ -40,6 +40,9 @@ The figures below come from the clean-clone `.ci/run` of commit da58cab, at trim
 | input noise, 10 kHz to 60 MHz | at most 25 nA | 18.6 | 23.8 | slow_lowrc | met |
 | open-loop DC gain | at least 60 dB | 67.4 | 61.4 | slow_lowrc | met |
 | settling to 1%, worse edge | at most 30 ns | 13.6 | 20.9 | slow | met |
+| settling over 20 mismatch samples | at most 30 ns | | 17.7 | tt sample 14 | met |
+| model's bandwidth against the transistors' | at most 10% | 1.36 | 1.40 | slow | met |
+| 0.1% settling on the model (stretch) | at most 100 ns | 21.8 | 32.1 | slow | met |
 | supply current, calibration idle and CLK stopped | at most 1.0 mA at tt | 0.940 | | tt | met |
 | phase margin | at least 45 deg | 61.5 | 53.2 | fast | met |
 | start-up, logic present, CLK stopped | at most 20 us | 7.2 | 9.0 | slow | met |
@@ -69,15 +72,15 @@ The settling, start-up, phase and supply margin rows are met as before (27 ns, 1
 | extra supply current at dark | at most 5 uA at tt | 2.2 | | tt | met |
 | supply current with PD high | at most 1 uA at tt | 0.20 | 0.46 (printed) | slow | met |
 | settling after PD falls, ALC low | at most 20 us | 6.8 | 8.6 | slow | met |
-| OUT within 1 mV after PD falls, ALC high | at most 1 ms | 0.46 | 0.63 | slow_cold | met |
-| calibrated code's 30 ns tail over its better neighbour's, ALC low | at most 0.02% of the step | 0.006 | 0.006 | tt | met |
-| the same with ALC high, servo held, on 20 uA | at most 0.02% of the step | 0.006 | 0.018 | slow_lowrc | met |
+| OUT within 1 mV after PD falls, ALC high | at most 1 ms | 0.46 | 0.54 | slow_cold | met |
+| calibrated code's 30 ns tail over its better neighbour's, ALC low | at most 0.02% of the step | 0.005 | 0.015 | slow_lowrc | met |
+| the same with ALC high, servo held, on 20 uA | at most 0.02% of the step | 0.001 | 0.018 | slow_lowrc | met |
 | periods a bit for z of 3 (printed) | at most the logic's N | 8,000 | 9,589 | slow_lowrc | inside N of 9,600 |
 | logic testbench failures, reset unknowns | 0 | 0, 0 | | | met |
-| routed logic: worst slack at slow and fast, 5% derate | at least 0 ns | | 0.647, 0.188 | | met |
+| routed logic: worst slack at slow and fast, 5% derate | at least 0 ns | | 0.656, 0.183 | | met |
 | routed logic: routing, DRC and timing violations | 0 | 0 | | | met |
 
-A calibration takes 27.7 ms at the logic's N of 9,600 periods a bit and a 50 MHz CLK. On transistors it runs with N of 2 (a transient has no device noise), and the search does not yet find the smallest tail everywhere: with ALC low its first bit reads positive at every corner, and with ALC high it calibrates the front end with the servo held. Both stand in signoff/pending, beside the calibration blocks' layout, the noise-limited record on the model and the macro's integration views. The margin rows miss as recorded in doc/failures.md. The noise with the servo on misses 25 nA at slow_lowrc by 0.36 nA. doc/design.md and doc/datasheet.md give the corners, the calibration's codes and tails, and the trim sweep.
+A calibration takes 27.7 ms at the logic's N of 9,600 periods a bit and a 50 MHz CLK, with three warm-up periods ahead of the first bit. On transistors it runs with N of 2 (a transient has no device noise). With ALC low it now finds the code with the smallest tail at slow (0, against 4 before the warm-up) and lands within its rows everywhere, but where every code's tail lies within a few hundredths of a percent, as at tt, it picks 6 where 3 is best. It read code 6's tail of -0.014% as positive, which fits the comparator's static offset of 20 to 60 uV against about 11 uV of OI1 - OI2 for that tail. With ALC high it calibrates the front end with the servo held. The offset (with the slope block's row) and the held servo stand in signoff/pending, beside the calibration blocks' layout, the noise-limited record on the model and the macro's integration views. The margin rows miss as recorded in doc/failures.md. The noise with the servo on misses 25 nA at slow_lowrc by 0.36 nA. doc/design.md and doc/datasheet.md give the corners, the calibration's codes and tails, and the trim sweep.
 
 ![AMITA macro layout](doc/amita_layout.png)
 
@@ -104,7 +107,7 @@ make offset      # output offset at dark over 30 mismatch samples at tt
 make input-range # step bench over 0 to 30 uA of DC photocurrent at every corner
 ```
 
-`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD or the flow scripts are missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit da58cab with an empty HOME ran for 53 min 34 s on 8 cores before it stopped at the first configuration, with a trim sweep sharing the cores for its last 15 minutes. That is over the 30 minutes that CI aims at, mostly through the calibration bench (a transient of about 10 us and three step runs at each of ten corners and modes), which now starts first.
+`.ci/run` installs what the run uses (make and patch from Debian, numpy, scipy and pytest from PyPI where they are missing), fails if signoff, ngspice, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD or the flow scripts are missing, prints signoff/pending and calls `make test`. A whole `.ci/run` on a clean clone of commit 6b69ec9 with an empty HOME exited 0 after 23 min 15 s on 8 cores; the models configuration's benches took 20 min 29 s of it, the longest the calibration bench (a transient of 12.6 us and three step runs at each of ten corners and modes), which starts first.
 While designing, one bench at one corner is run with `signoff sim signoff/amita.toml BENCH --corner tt`.
 
 ## Ports

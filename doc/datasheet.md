@@ -45,7 +45,7 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives),
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run (`.ci/run`) of commit da58cab, unless a section names another run. signoff/amita.toml runs every bench on the five drawn blocks, each extracted, in the full loop, with the calibration's blocks present and idle as schematics and the logic through d_cosim, and with ALC and PD low unless a row says otherwise. signoff calls that netlist "configured". That run ended SIGNOFF FAIL on two failed operating points (model bench at fast, two samples of settling_mismatch), which the configuration's gshunt of 1e-12 now removes (see the README). The top-level wiring between the blocks is extracted only in signoff/amita_macro.toml (see Area and layout). Limits are the specification's, except the rows marked as the project's own.
+Every figure below comes from the clean-clone CI run (`.ci/run`) of commit 6b69ec9, unless a section names another run. signoff/amita.toml runs every bench on the five drawn blocks, each extracted, in the full loop, with the calibration's blocks present and idle as schematics and the logic through d_cosim, and with ALC and PD low unless a row says otherwise. signoff calls that netlist "configured". That run ended SIGNOFF OPEN, every failed row standing in signoff/pending. The top-level wiring between the blocks is extracted only in signoff/amita_macro.toml (see Area and layout). Limits are the specification's, except the rows marked as the project's own.
 
 | row | limit | tt | slow | slow_cold | fast | slow_lowrc |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -64,7 +64,7 @@ Every figure below comes from the clean-clone CI run (`.ci/run`) of commit da58c
 | lowest open-loop phase, 3 to 300 MHz, deg (own row) | at least -105 | -89.7 | -87.3 | -89.6 | -99.3 | -87.3 |
 | highest open-loop phase, 3 to 300 MHz, deg (own row) | at most -75 | -85.6 | -76.8 | -83.8 | -86.8 | -78.8 |
 
-Over 20 mismatch samples at tt (fixed seeds) the lowest open-loop gain is 65.7 dB (sample 10, limit 60 dB). The model rows and settling over mismatch did not complete in that run; with gshunt the model's bandwidth at fast agrees within 1.21% (`signoff sim` of the model bench at fast on the same netlists), and the earlier CI run of commit f076285 gave 1.08 to 1.38% at the corners and 17.6 ns as the worst settling over mismatch.
+Over 20 mismatch samples at tt (fixed seeds) the lowest open-loop gain is 65.7 dB (sample 10, limit 60 dB) and the worst settling 17.7 ns (sample 14, limit 30 ns). The model's closed-loop bandwidth agrees with the transistors' within 1.09% (slow_lowrc) to 1.40% (slow), limit 10%, and the model settles to 0.1% in 20.1 to 32.1 ns (stretch row, at most 100 ns).
 
 ### Ambient-light servo and power-down
 
@@ -81,20 +81,20 @@ These rows are the project's own. The servo's rows run with ALC high, and the 50
 | extra supply current with ALC high, uA | at most 5, at tt | 2.2 | | | | |
 | supply current in power-down, uA | at most 1, at tt | 0.20 | 0.46 | 0.02 | 0.41 | 0.46 |
 | settling after PD falls, ALC low, us | at most 20 | 6.8 | 8.6 | 8.0 | 5.4 | 6.0 |
-| OUT within 1 mV after PD falls, ALC high, ms | at most 1 | 0.46 | 0.35 | 0.63 | 0.37 | 0.34 |
+| OUT within 1 mV after PD falls, ALC high, ms | at most 1 | 0.46 | 0.35 | 0.54 | 0.36 | 0.34 |
 | servo unity-gain frequency at dark, kHz (printed) | 0.5 to 1.6 | 0.95 | 1.03 | 0.61 | 1.22 | 1.18 |
 | servo unity-gain frequency with 50 uA, kHz (printed) | 0.5 to 1.6 | 0.99 | 1.02 | 0.60 | 1.26 | 1.36 |
 | rejection of 100 Hz flicker at dark, dB (printed) | at least 14 | 19.8 | 20.7 | 15.9 | 22.0 | 22.0 |
 
-Over 20 mismatch samples at tt, OUT minus REF at dark with ALC high runs from -1.25 mV (sample 4) to 0.50 mV (sample 17), against 2 mV. The power-down current at the corners other than tt is printed against the same 1 uA. It rose from 23 nA to 0.20 uA at tt because the servo's park generator runs in power-down. The unity-gain frequencies and the flicker rejection are printed against the plan's budgets and gate nothing.
+Over 20 mismatch samples at tt, OUT minus REF at dark with ALC high runs from -1.35 mV (sample 4) to 0.40 mV (sample 17), against 2 mV. The power-down current at the corners other than tt is printed against the same 1 uA. It rose from 23 nA to 0.20 uA at tt because the servo's park generator runs in power-down. The unity-gain frequencies and the flicker rejection are printed against the plan's budgets and gate nothing.
 
 The noise with ALC high at dark misses 25 nA at slow_lowrc by 0.36 nA and stands in signoff/pending. There the front end alone gives 23.7 nA, and the shot noise of the standing current through MS and the sink adds about 7 nA. The design failures give the three attempts.
 
 ### Dipole calibration
 
-A rising edge on CAL starts a calibration, with CLK at 50 MHz from the edge until CAL_DONE. A calibration takes 3 + 3 (1 + N) periods of 0.96 us, 27.7 ms at the logic's N of 9,600 periods a bit. It runs in the dark or under ambient light with either ALC mode, and with ALC high the servo is held while it runs. From the synchronised CAL edge on, the logic's code drives the trim leg in place of the TRIM pins, the trial codes first and then the result, with CAL_DONE high, until PD or the next CAL. A CAL edge during a calibration restarts it at the end of the current half-period.
+A rising edge on CAL starts a calibration, with CLK at 50 MHz from the edge until CAL_DONE. A calibration takes 3 + 3 (1 + N) periods of 0.96 us, 27.7 ms at the logic's N of 9,600 periods a bit. It runs in the dark or under ambient light with either ALC mode, and with ALC high the servo is held while it runs. From the synchronised CAL edge on, the logic's code drives the trim leg in place of the TRIM pins, the trial codes first and then the result, with CAL_DONE high, until PD or the next CAL. A CAL edge during a calibration restarts it at the end of the current half-period. The logic (rtl/amita_cal.sv) synthesises to 255 cells of the kit's standard-cell library, 4,068 um2 of cell area, and the kit's OpenROAD flow routes it with no violation, with setup slack of 7.82 and 8.94 ns and hold slack of 0.656 and 0.183 ns at the slow and fast corners, 5% derate, at the 20 ns CLK period (flow bench, same CI run).
 
-On transistors the calibration runs noise-free with N of 2 periods a bit, and its rows hold the chosen code's worse 30 ns tail within 0.02% of the step of its better neighbour's at every corner (calibration bench, CI run of commit da58cab; the design description gives each corner's codes and tails). The search does not yet find the code with the smallest tail everywhere: with ALC low its first bit reads a positive tail at every corner, and with ALC high it calibrates the front end with the servo held, without the prefilter's tail of about +0.06% that the running servo adds. Both stand in signoff/pending.
+On transistors the calibration runs noise-free with N of 2 periods a bit, and its rows hold the chosen code's worse 30 ns tail within 0.02% of the step of its better neighbour's at every corner: at most 0.015% with ALC low and 0.018% with ALC high, both at slow_lowrc (calibration bench; the design description gives each corner's codes and tails). With ALC low it picks code 0 at slow, the code with the smallest tail there. Where every code lies within a few hundredths of a percent, as at tt, it can land a few codes from the best, which fits the comparator's static offset of 20 to 60 uV. With ALC high it calibrates the front end with the servo held, without the prefilter's tail of about +0.06% that the running servo adds. Both stand in signoff/pending.
 
 The noise a period, from `.noise` of OUT minus REF over 1 kHz to 2 GHz and the kT/C of four samples on 0.1 pF, asks for the periods a bit below (calnoise bench, same CI run). The slope block's integrators reach an A/G of 1,160 to 3,050 (scratch decks of the block), enough for about 580 periods a bit, so the noise-limited calibration at the logic's N does not yet reach its z of 3. It runs on the model in later work.
 
@@ -195,7 +195,7 @@ Transimpedance of OUT against REF below 200 kHz with ALC high, at dark at the fi
 
 ## Area and layout
 
-Each block is drawn by its own script in layout/, and each is clean in DRC and matches its schematic in LVS in its own configuration, where its locked row runs with it extracted in the full loop (the other blocks as schematics). The macro assembles the five front-end blocks and is extracted whole, with its top-level wiring. It holds the front end without the calibration, whose blocks are not drawn yet, so its LVS reads spice/amita_frontend.spice, the top without the calibration. Figures from `signoff run` of each configuration in the clean clone of commit da58cab, each ending SIGNOFF PASS:
+Each block is drawn by its own script in layout/, and each is clean in DRC and matches its schematic in LVS in its own configuration, where its locked row runs with it extracted in the full loop (the other blocks as schematics). The macro assembles the five front-end blocks and is extracted whole, with its top-level wiring. It holds the front end without the calibration, whose blocks are not drawn yet, so its LVS reads spice/amita_frontend.spice, the top without the calibration. Figures from the same CI run, each configuration ending SIGNOFF PASS:
 
 | cell | area, um2 | extracted wiring, fF | locked row, worst corner |
 | --- | --- | --- | --- |

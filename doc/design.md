@@ -240,22 +240,24 @@ The noise of a period comes from the calnoise bench: OUT minus REF over 1 kHz to
 
 ### The calibration on transistors
 
-The calibration bench runs a whole calibration at every corner with N of 2, the logic through d_cosim and every analog block as transistors (the five drawn blocks extracted, the calibration's blocks as schematics), then the step bench through the TRIM pins at the chosen code and its neighbours. The cal_tail_excess rows hold the chosen code's worse 30 ns tail within 0.02% of the step of its better neighbour's. Figures of the clean-clone CI run of commit da58cab, tails in % of the step:
+The calibration bench runs a whole calibration at every corner with N of 2, the logic through d_cosim and every analog block as transistors (the five drawn blocks extracted, the calibration's blocks as schematics), then the step bench through the TRIM pins at the chosen code and its neighbours. The cal_tail_excess rows hold the chosen code's worse 30 ns tail within 0.02% of the step of its better neighbour's. Figures of the clean-clone CI run of commit 6b69ec9, tails in % of the step:
 
 | corner | ALC, DC photocurrent | trial codes | chosen | its 30 ns tails, rise / fall | neighbours' worse tails | excess |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | low, 0 | 4, 6, 7 | 7 | -0.020 / -0.019 | 0.014 (6) | 0.006 |
-| slow | low, 0 | 4, 6, 5 | 4 | -0.078 / -0.136 | 0.131 (3), 0.159 (5) | 0.005 |
+| tt | low, 0 | 4, 6, 7 | 6 | -0.014 / -0.013 | 0.009 (5), 0.020 (7) | 0.005 |
+| slow | low, 0 | 4, 2, 1 | 0 | +0.008 / -0.060 | 0.087 (1) | -0.027 |
 | slow_cold | low, 0 | 4, 6, 7 | 7 | +0.015 / +0.004 | 0.023 (6) | -0.008 |
-| fast | low, 0 | 4, 6, 7 | 6 | -0.001 / +0.001 | 0.003 (5), 0.003 (7) | -0.002 |
-| slow_lowrc | low, 0 | 4, 6, 5 | 4 | -0.030 / -0.001 | 0.028 (3), 0.045 (5) | 0.001 |
-| tt | high, 20 uA | 4, 2, 1 | 1 | +0.073 / +0.034 | 0.080 (0), 0.067 (2) | 0.006 |
-| slow | high, 20 uA | 4, 2, 1 | 0 | +0.069 / -0.055 | 0.082 (1) | -0.012 |
+| fast | low, 0 | 4, 6, 7 | 6 | -0.001 / +0.002 | 0.004 (5), 0.003 (7) | -0.002 |
+| slow_lowrc | low, 0 | 4, 2, 1 | 0 | +0.018 / +0.040 | 0.025 (1) | 0.015 |
+| tt | high, 20 uA | 4, 2, 3 | 3 | +0.060 / +0.021 | 0.067 (2), 0.059 (4) | 0.001 |
+| slow | high, 20 uA | 4, 2, 1 | 0 | +0.069 / -0.056 | 0.082 (1) | -0.013 |
 | slow_cold | high, 20 uA | 4, 2, 3 | 3 | +0.064 / +0.024 | 0.074 (2), 0.063 (4) | 0.001 |
-| fast | high, 20 uA | 4, 2, 1 | 1 | +0.074 / +0.041 | 0.077 (0), 0.071 (2) | 0.002 |
+| fast | high, 20 uA | 4, 2, 3 | 3 | +0.069 / +0.036 | 0.072 (2), 0.068 (4) | 0.001 |
 | slow_lowrc | high, 20 uA | 4, 2, 1 | 0 | +0.209 / +0.161 | 0.191 (1) | 0.018 |
 
-Every row is met, but the search does not yet find the code with the smallest tail everywhere. With ALC low the first bit read a positive tail at code 4 at every corner, also at slow, where the step bench gives -0.136% there and the later bits read the sign right. A decision that does not follow the tail points at the start of the calibration: the first bit's single settling period follows the slope block's power-up and the kick that its bias tap gives the IBIAS line, which the front end's gate-line filters (about 1.6 us) pass on slowly. That cause is not yet confirmed, and a longer warm-up before the first bit is the first thing to try. With ALC high the held servo moves the prefilter's input to REF, so the calibration measures the front end without the prefilter's tail, while the step bench with the servo running includes it (about +0.06% at every code). The code that a calibration with ALC high picks therefore suits the held state and not the running servo. signoff/pending keeps both as open items.
+Every row is met. Before the warm-up the first bit read a positive tail at code 4 at every corner with ALC low, because the integrators' reference VCM was still settling from power-down (design failures). With the warm-up the search at slow goes 4, 2, 1 and picks 0, the code with the smallest tail there in the trim sweep (0.060% against 0.136% at code 4). At slow_cold and fast it picks the sweep's best code too (7 and 6), while at tt it picks 6 where 3 is best and at slow_lowrc 0 where 2 is best. At tt it read code 6's tail of -0.014% as positive, about 11 uV of OI1 - OI2 against the comparator's static offset of 20 to 60 uV, so where the codes' tails lie within a few hundredths of a percent the offset, not the tail, sets the decision. The chosen code's excess over its neighbours stays within 0.015% everywhere. An auto-zeroed comparator preamplifier is the planned cure (signoff/pending, with the slope block).
+
+With ALC high the held servo moves the prefilter's input to REF, so the calibration measures the front end without the prefilter's tail, while the step bench with the servo running includes it (about +0.06% at every code). The code that a calibration with ALC high picks therefore suits the held state and not the running servo. signoff/pending keeps it as an open item.
 
 ## Headroom and crossings
 

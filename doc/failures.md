@@ -300,11 +300,11 @@ The clean-clone CI run of commit 1efc3f6 exited 2 after 3,202 s. The model bench
 ## The calibration's first bit was read before VCM had settled
 
 On transistors with ALC low the first bit read a positive tail at code 4 at every corner, also at slow, where the step bench gives -0.08% and -0.14% there. Scratch runs of the calibration deck at slow saved the slope block's lines: the integrators' reference VCM comes up from power-down through its diode onto about 1 pF and was 0.3355 V at the first counted period, still 2 mV short of its 0.3376 V, which it reaches after about 2 us. OI1 - OI2 at the first strobe read +0.002 mV where the later bits read -0.09 to -0.10 mV. With four settling periods before every bit (SETTLE of 4) the same deck read -0.072 mV at the first strobe, and the search went 4, 2, 1 to code 0.
-The logic now has a warm-up of WARM = 3 periods ahead of the first bit's settling period, in which the sink toggles and the integrators stay in auto-zero. It adds 2.9 us to a calibration of 27.7 ms. `signoff sim` of the calibration bench at slow then gives trial codes 4, 2, 1 and code 0 with ALC low, the code with the smallest tail at slow, and excess -0.027% of the step.
+The logic now has a warm-up of WARM = 3 periods ahead of the first bit's settling period, in which the sink toggles and the integrators stay in auto-zero. It adds 2.9 us to a calibration of 27.7 ms. `signoff sim` of the calibration bench at slow then gives trial codes 4, 2, 1 and code 0 with ALC low, the code with the smallest tail at slow, and excess -0.027% of the step. The clean-clone CI run of commit 6b69ec9 gives the same at slow. At tt, where every code's tail lies within 0.02%, it still picks 6 where 3 is best, which fits the comparator's static offset (signoff/pending, with the slope block).
 
 ## CI took 53 minutes
 
-The clean-clone CI runs of commits da58cab and 1efc3f6 took 3,214 and 3,202 s, against the 30 minutes that the issue allows. The amita configuration's spec check alone took 3,110 s, 20,000 s of simulation over eight workers: the calibration bench 9,000 s and the step bench 7,900 s. The step bench's transient sat at its 20 ps time-step ceiling over the whole 800 ns, 40,000 points, and spent 88% of its time loading the matrix. At tt a ceiling of 100 ps moved the 30 ns tails by under 0.0001% of the step and the settling time by 0.001 ns, and took 49 s instead of 254 s; the step bench and, through it, the calibration bench's three step runs now use it. KLU in place of the default sparse solver saved only 10%, and a 1 ns ceiling in the calibration's own transient moved OI1 - OI2 at the strobes by 3 uV, about 0.004% of the step in tail, for a third less time, so neither was taken.
+The clean-clone CI runs of commits da58cab and 1efc3f6 took 3,214 and 3,202 s, against the 30 minutes that the issue allows. The amita configuration's spec check alone took 3,110 s, 20,000 s of simulation over eight workers: the calibration bench 9,000 s and the step bench 7,900 s. The step bench's transient sat at its 20 ps time-step ceiling over the whole 800 ns, 40,000 points, and spent 88% of its time loading the matrix. At tt a ceiling of 100 ps moved the 30 ns tails by under 0.0001% of the step and the settling time by 0.001 ns, and took 49 s instead of 254 s; the step bench and, through it, the calibration bench's three step runs now use it. KLU in place of the default sparse solver saved only 10%, and a 1 ns ceiling in the calibration's own transient moved OI1 - OI2 at the strobes by 3 uV, about 0.004% of the step in tail, for a third less time, so neither was taken. The clean-clone CI run of commit 6b69ec9, with the warm-up's longer calibration transient as well, then exited 0 after 1,395 s, 1,229 s of it in the models configuration's spec check.
 
 ## The trim summary did not read the mismatch samples
 
