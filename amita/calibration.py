@@ -29,15 +29,19 @@ def rtl_parameters(text, names):
     return {name: found[name] for name in names}
 
 
+def sink_period(params):
+    """One period of the sink's square wave, two halves of HALF clocks."""
+    return 2 * params["HALF"] * CLOCK_S
+
+
 def duration(params, periods_a_bit):
     """Length of a whole calibration from the CAL edge, with a period to spare."""
-    period = 2 * params["HALF"] * CLOCK_S
-    return (params["WARM"] + 3 * (params["SETTLE"] + periods_a_bit) + 1) * period
+    return (params["WARM"] + 3 * (params["SETTLE"] + periods_a_bit) + 1) * sink_period(params)
 
 
 def trial_middles(params, periods_a_bit, start):
     """Instants in the middle of each trial's own periods, the first after its warm-up."""
-    period = 2 * params["HALF"] * CLOCK_S
+    period = sink_period(params)
     bit = (params["SETTLE"] + periods_a_bit) * period
     return [start + params["WARM"] * period + (trial + 0.5) * bit for trial in range(3)]
 

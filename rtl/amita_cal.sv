@@ -65,9 +65,8 @@ module amita_cal #(
     logic [1:0] trial_next;
     logic [2:0] code_next;
     logic counting_next, sample;
-    logic [PERIOD_WIDTH-1:0] counted_from, last_period, counted_from_next, last_period_next;
+    logic [PERIOD_WIDTH-1:0] last_period, counted_from_next, last_period_next;
 
-    assign counted_from = trial == 2'd2 ? WARM_COUNTED : FIRST_COUNTED;
     assign last_period = trial == 2'd2 ? WARM_LAST : LAST_PERIOD;
     assign counted_from_next = trial_next == 2'd2 ? WARM_COUNTED : FIRST_COUNTED;
     assign last_period_next = trial_next == 2'd2 ? WARM_LAST : LAST_PERIOD;
