@@ -30,7 +30,7 @@ VSTOP stop_s 0 {stop}
 XDUT in out ref ibias trim0 trim1 trim2 alc pd clk cal cal_done vdd 0 amita
 XPD  in 0 photodiode
 
-.tran 1n {stop} 0 {max(ramp / 50, 1u)}
+.tran 1n {stop} 0 1u
 
 .control
 save vdd xdut.rst ramp_s stop_s

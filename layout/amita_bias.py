@@ -53,10 +53,17 @@ DEVICES = {
     'SS2': ('pmos', 'S2', 'PDN', 'VDD', 0.3, 0.13, 1),
     'SE1': ('pmos', 'E1', 'PDN', 'VDD', 0.3, 0.13, 1),
     # power-on reset
-    'MNR': ('nmos', 'RD', 'IBIAS', 'VSS', 0.15, 4.0, 1),
-    'SRD': ('pmos', 'RD', 'PDN', 'VDD', 0.3, 0.13, 1),
+    'MNR': ('nmos', 'RS', 'IBIAS', 'VSS', 0.5, 24.0, 1),
+    'MNG': ('nmos', 'RP', 'RP', 'RS', 0.5, 16.0, 1),
+    'MPR': ('pmos', 'RP', 'RP', 'VDD', 2.0, 2.0, 4),
+    'MPC': ('pmos', 'RC', 'RP', 'VDD', 0.5, 32.0, 1),
+    'MDN': ('nmos', 'RD', 'RC', 'VSS', 0.15, 1.0, 1),
+    'MDP': ('pmos', 'RD', 'RC', 'VDD', 0.3, 1.0, 1),
+    'SRC': ('pmos', 'RC', 'PDN', 'VDD', 0.15, 2.0, 1),
     'N8':  ('nmos', 'RSTN', 'RD', 'VSS', 0.15, 1.0, 1),
-    'P8':  ('pmos', 'RSTN', 'RD', 'VDD', 0.15, 1.0, 1),
+    'N8P': ('nmos', 'RSTN', 'PD', 'VSS', 0.5, 0.13, 1),
+    'P8':  ('pmos', 'RSTN', 'RD', 'P8S', 0.15, 1.0, 1),
+    'P8P': ('pmos', 'P8S', 'PD', 'VDD', 1.0, 0.13, 1),
     'N9':  ('nmos', 'RST', 'RSTN', 'VSS', 0.5, 0.13, 1),
     'P9':  ('pmos', 'RST', 'RSTN', 'VDD', 1.0, 0.13, 1),
 }
@@ -68,12 +75,12 @@ RESISTORS = {
     'R2': ('G2', 'VB2', 0.5, 200.0, 2),
 }
 
-# cap_cmim top plate and side in um, bottom plate on VDD
+# cap_cmim top plate, side in um and bottom plate
 CAPS = {
-    'C1': ('VB1', 48.0),
-    'C3': ('VB3', 56.0),
-    'C2': ('VB2', 56.0),
-    'CR': ('RD', 12.0),
+    'C1': ('VB1', 48.0, 'VDD'),
+    'C3': ('VB3', 56.0, 'VDD'),
+    'C2': ('VB2', 56.0, 'VDD'),
+    'CR': ('RC', 36.5, 'VSS'),
 }
 
 # rows from the bottom, arrays from the spine outwards, and each array's style
@@ -90,27 +97,28 @@ ROWS = [
 # Units that share a gate stand side by side.
 LOGIC_ROWS = [
     [(('SR', 'SB', 'N3', 'N6'), 'plain'), (('N5', 'N4'), 'plain'), (('N7', 'SN', 'SNG'), 'plain'),
-     (('MNR', 'N8', 'N9'), 'plain')],
+     (('N8P', 'N8', 'N9'), 'plain'), (('MDN',), 'plain'), (('MNG',), 'plain'), (('MNR',), 'plain')],
     [(('SG1', 'SG3', 'SG2'), 'plain'), (('P3', 'P6', 'P5', 'P4'), 'plain'), (('P7',), 'plain'),
-     (('SE1', 'SRD', 'P8', 'P9'), 'plain')],
+     (('SE1', 'SRC'), 'plain'), (('P8P', 'P8', 'P9'), 'plain'), (('MDP',), 'plain'), (('MPR',), 'plain'),
+     (('MPC',), 'plain')],
 ]
 LOGIC_X = 95.0
 LOGIC_NETS = ['VSS', 'VDD', 'PD', 'ALC', 'PDN', 'ALCN', 'EN', 'ENN', 'VNS', 'IBIAS', 'REF', 'G1', 'G3', 'G2',
-              'RD', 'RSTN', 'RST']
+              'RP', 'RC', 'RD', 'RSTN', 'RST']
 
 # Metal4 feeds from the logic's spine to the block's, from the bottom
 # They cross the trim row rather than the mirrors, and every analog line has a
 # supply or a static mode line beside it.
-FEEDS = ['G1', 'VSS', 'G3', 'VDD', 'G2', 'PD', 'IBIAS', 'ALC', 'REF', 'EN', 'VNS', 'PDN', 'RD', 'RST']
+FEEDS = ['G1', 'VSS', 'G3', 'VDD', 'G2', 'PD', 'IBIAS', 'ALC', 'REF', 'EN', 'VNS', 'PDN', 'RC', 'RST']
 
 # spine columns on Metal3, nearest the rows first
 NETS = ['VSS', 'VDD', 'IBIAS', 'REF', 'G1', 'G3', 'G2', 'VB2', 'T0N', 'T1N', 'T2N', 'PDN',
-        'TRIM0', 'TRIM1', 'TRIM2', 'VB3', 'VB1', 'ITRIM', 'ALC', 'PD', 'EN', 'VNS', 'RD', 'RST']
+        'TRIM0', 'TRIM1', 'TRIM2', 'VB3', 'VB1', 'ITRIM', 'ALC', 'PD', 'EN', 'VNS', 'RC', 'RST']
 PORTS = ['IBIAS', 'REF', 'TRIM0', 'TRIM1', 'TRIM2', 'ALC', 'PD', 'VB1', 'VB3', 'ITRIM', 'VNS', 'EN', 'RST', 'VDD', 'VSS']
 
 # source and drain tracks from the bottom of each row's band; nets off the spine stay on their track
 TRACKS = ['G1', 'G3', 'G2', 'ITRIM', 'S2', 'S1', 'S0', 'T0N', 'T1N', 'T2N',
-          'IBIAS', 'REF', 'PDN', 'ALCN', 'E1', 'EN', 'ENN', 'VNS', 'RD', 'RSTN', 'RST']
+          'IBIAS', 'REF', 'PDN', 'ALCN', 'E1', 'EN', 'ENN', 'VNS', 'RS', 'RP', 'RC', 'RD', 'P8S', 'RSTN', 'RST']
 
 UNIT_GAP = 0.3
 ARRAY_GAP = 1.0
@@ -230,20 +238,25 @@ for net, line, resistor_width, length, bends in RESISTORS.values():
         via('Metal2', 'Metal3', column[end_net], centre.y)
     y += outline.width() + RESISTOR_GAP
 
-# gate-line caps in a row above, tapped on Metal4 below them
-# Top taps step down in table order, so each passes below the top-plate vias of the caps before it.
-y_cap = y + 2.2 + 1.4 * len(CAPS)
-y_bottom = y_cap - 1.8
+# gate-line and reset caps in a row above, tapped on Metal4 below them
+# Top taps step down in table order, so each passes below the top-plate vias of the caps
+# before it. The VDD bottom plates share one landing line above the taps, the VSS one
+# has its own below them.
+y_cap = y + 2.2 + 1.4 * (len(CAPS) + 1)
+landing = {'VDD': y_cap - 1.8, 'VSS': y_cap - 1.8 - 1.4 * (len(CAPS) + 1)}
 x_cap = 0.6
-for index, (net, side) in enumerate(CAPS.values()):
-    y_top = y_bottom - 1.4 * (index + 1)
+last = {}
+for index, (net, side, bottom) in enumerate(CAPS.values()):
+    y_top = landing['VDD'] - 1.4 * (index + 1)
     place('cmim', x_cap, y_cap, w=f'{side:.3f}u', l=f'{side:.3f}u')
     x_top = x_cap + 2.0
     x_bottom = x_cap + side - 2.0
-    cap_taps(drawing, spine, net, x_top, x_bottom, y_top, y_bottom, y_cap)
+    cap_taps(drawing, spine, net, x_top, x_bottom, y_top, landing[bottom], y_cap)
+    last[bottom] = x_bottom
     x_cap += side + 3.0
-to_spine('VDD', 'Metal4', y_bottom, x_bottom, x_bottom + 0.4, 0.35)
-via('Metal3', 'Metal4', column['VDD'], y_bottom)
+for bottom, x_bottom in last.items():
+    to_spine(bottom, 'Metal4', landing[bottom], x_bottom, x_bottom + 0.4, 0.35)
+    via('Metal3', 'Metal4', column[bottom], landing[bottom])
 
 # spine and port labels
 # A port's column is at least 2 um long, so that the top level can land a via on it.

@@ -79,13 +79,23 @@ XSE1 E1   PDN  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XSN  VNS  EN   IBIAS VSS sg13_lv_nmos w=1u l=0.13u
 XSNG VNS  ENN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* power-on reset, high until the bias current has pulled RD down and while PD is high
-* CR holds RD at VDD while the supply ramps, and MNR discharges it once IBIAS flows.
-XMNR RD   IBIAS VSS VSS sg13_lv_nmos w=0.15u l=4u       ; about 70 nA, none once RD is low
-XCR  RD   VDD  cap_cmim w=12u l=12u                      ; 0.2 pF, about 2 us from bias to reset low
-XSRD RD   PDN  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* power-on reset, high until RC reaches RD's threshold, and while PD is high
+* RC starts at VSS on any ramp and charges only once the supply carries the stack of
+* MPR, MNG and MNR. The threshold rises with the supply, so a slow ramp holds RST longer.
+XMNR RS   IBIAS VSS VSS sg13_lv_nmos w=0.5u l=24u       ; about 80 nA, 0.5 um wide like the mirror below, so the ratios hold over the corners
+XMNG RP   RP   RS   VSS sg13_lv_nmos w=0.5u l=16u       ; long, so that the stack needs about 0.4 V even at 125 C
+XMPR RP   RP   VDD  VDD sg13_lv_pmos w=2u l=2u ng=4
+XMPC RC   RP   VDD  VDD sg13_lv_pmos w=0.5u l=32u       ; about 1.4 nA
+XCR  RC   VSS  cap_cmim w=36.5u l=36.5u                  ; 2 pF, 0.6 to 0.8 ms to the threshold
+XMDN RD   RC   VSS VSS sg13_lv_nmos w=0.15u l=1u         ; small gates, whose leakage would charge RC
+XMDP RD   RC   VDD VDD sg13_lv_pmos w=0.3u l=1u
+
+* PD holds RC at VDD, and RST is RD or PD
+XSRC RC   PDN  VDD VDD sg13_lv_pmos w=0.15u l=2u         ; long, for little leakage while PD is low
 XN8  RSTN RD   VSS VSS sg13_lv_nmos w=0.15u l=1u         ; long, for the slow edge on RD
-XP8  RSTN RD   VDD VDD sg13_lv_pmos w=0.15u l=1u
+XN8P RSTN PD   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP8  RSTN RD   P8S VDD sg13_lv_pmos w=0.15u l=1u
+XP8P P8S  PD   VDD VDD sg13_lv_pmos w=1u l=0.13u
 XN9  RST  RSTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XP9  RST  RSTN VDD VDD sg13_lv_pmos w=1u l=0.13u
 

@@ -309,3 +309,17 @@ The clean-clone CI runs of commits da58cab and 1efc3f6 took 3,214 and 3,202 s, a
 ## The trim summary did not read the mismatch samples
 
 The first whole `make trim` (tree of commit 9ff5274) ran every corner and all ten samples, then stopped in its summary: amita.trim expected a sample's run folder to be named with the sample ahead of the code, while `signoff sim` names it tt_trim_0.0_sample_1. The pattern now reads the name as `signoff sim` writes it, a unit test holds that name, and the summary of the same runs is in the design description's Trim section.
+
+## The power-on reset missed every supply ramp slower than a few microseconds
+
+The first reset held RD at VDD through a 0.2 pF cap_cmim to VDD and let MNR, a 70 nA copy of the IBIAS mirror, discharge it. CR holds RD only while CR dVDD/dt exceeds MNR's current, which is a ramp of 1.2 V in under about 3 us. The startup bench ramps the supply in 1 us, so no bench saw it. The reset bench (bench/reset.spice, the whole top with the five blocks extracted) was added first. On that design `signoff sim` of it at the five corners gave no time at all with RST above VDD/2 while the supply was above 0.7 of its value, on 20 us and 1 ms ramps with the bench current present from the start or ramped with the supply, and 0.20 us at fast on the 1 us ramp. The logic then starts unreset, and on silicon its flops can leave the sink on or a random code on the trim leg.
+
+The reset now charges a cap_cmim RC to VSS from a mirror of a reference stack (MPR, MNG and MNR), so RC starts at VSS on any ramp and charges only once the supply carries the stack. An inverter RD compares RC with about half the supply, and RST is RD or PD. Three scratch versions failed before it, each run with the bias and replica schematics, the core and the feedback network, over ramps of 1 us and 1 ms at the five corners and at ff, 125 C (1.32 and 1.08 V):
+
+| version | what failed | cause |
+| --- | --- | --- |
+| keeper PMOS MK on RC, gate on RD | RST never rose on the 1 ms ramp at any corner | below 0.3 V of supply the inverter's NMOS leaked more than its PMOS, so RD lagged VDD, MK conducted and latched RC high |
+| no keeper, mirror of 0.15 by 10 um against 1.5 by 1 um, MNR 0.15 by 4 um | 26 us to 0.52 ms from the supply to release over the corners, so the 1 ms ramp failed at four corners | the mirror ratios of unequal widths and lengths moved the charging current from 0.5 to 6.8 nA |
+| every mirror device 0.5 um wide, threshold near VDD/2, a feedback mirror switched by RST | the five corners held, but at ff and 125 C the 1 ms ramp failed with the bench current present | the stack conducted from 0.3 V there, the feedback switch charged RC while RST was still low at low supply, and the inverter's 3 um2 of gate leaked 1 nA into RC |
+
+The last version dropped the feedback, shrank the inverter's gates to 0.45 um2 in all and lengthened MNG to 16 um, so the stack needs about 0.4 V even at 125 C. In the same scratch runs RST then stays high for 0.6 to 0.8 ms after a 1 us ramp, at least 160 us of the 1 ms ramp lies above 0.7 of the supply with RST high (at ff, 1.08 V and 125 C), and a 2 ms ramp fails at fast and at ff and 125 C. With the drawn block extracted, `signoff sim` of the reset bench at the five corners gives 379 to 807 us of RST high above 0.7 of the supply, and RST falls 79 to 807 us after the ramp's end. The startup, wake, modes and supply benches give the same figures as before (supply 0.940 mA and power-down 0.20 uA at tt), and the calibration bench at tt the same codes.
