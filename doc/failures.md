@@ -323,3 +323,17 @@ The reset now charges a cap_cmim RC to VSS from a mirror of a reference stack (M
 | every mirror device 0.5 um wide, threshold near VDD/2, a feedback mirror switched by RST | the five corners held, but at ff and 125 C the 1 ms ramp failed with the bench current present | the stack conducted from 0.3 V there, the feedback switch charged RC while RST was still low at low supply, and the inverter's 3 um2 of gate leaked 1 nA into RC |
 
 The last version dropped the feedback, shrank the inverter's gates to 0.45 um2 in all and lengthened MNG to 16 um, so the stack needs about 0.4 V even at 125 C. In the same scratch runs RST then stays high for 0.6 to 0.8 ms after a 1 us ramp, at least 160 us of the 1 ms ramp lies above 0.7 of the supply with RST high (at ff, 1.08 V and 125 C), and a 2 ms ramp fails at fast and at ff and 125 C. With the drawn block extracted, `signoff sim` of the reset bench at the five corners gives 379 to 807 us of RST high above 0.7 of the supply, and RST falls 79 to 807 us after the ramp's end. The startup, wake, modes and supply benches give the same figures as before (supply 0.940 mA and power-down 0.20 uA at tt), and the calibration bench at tt the same codes.
+
+## Peaking and noise at ff, 1.32 V and 125 C with best-case passives
+
+The locked corners never combine fast transistors, best-case Rf and Cf, 125 C and a supply above 1.08 V. There the loop is the least damped of all, and `signoff sim` of the ac and noise benches on the five extracted blocks gives 1.109 dB of peaking and 25.09 nA of noise, against 1 dB and 25 nA. The rows peaking_fast_hot and noise_fast_hot now run there, at the fast corner heated to 125 C. At 1.08 V the same corner gives 0.98 dB and 24.7 nA. At 1.32 V the PMOS mirrors' outputs sit at a larger drain voltage than their diodes, so M1N carries 30% and the fast feed 17% more current than at 1.08 V (operating point of the schematic). The nested zero then moves up 22% against 8% for OUT's pole, and the amplifier's phase at the 82 MHz crossover falls from -82 to -86 degrees. No held code repairs it (codes 0 to 7 give 1.12 to 1.14 dB). The noise follows the peaking near 60 MHz and best-case Rf's own current noise at 125 C.
+
+Every lever trades against the bandwidth at slow (60.7 MHz on the extraction, about 2 MHz under the schematic's 62.6 MHz), the peaking margin at slow_lowrc (0.89 dB against 0.9), the order reduction's -75 degrees at slow and slow_lowrc, and the supply margin at tt (0.940 mA against 0.95). Three attempts, each a scratch copy run with `signoff sim` of the ac, noise, openloop, loop and supply benches at the five corners and at ff, 1.32 V and 125 C on the schematic blocks (base: 1.021 dB and 24.65 nA there):
+
+| attempt | change | ff, 125 C: peaking, dB / noise, nA | what broke |
+| --- | --- | --- | --- |
+| 1 | Cf of 11.4 um side in place of 11.18 | 0.906 / 24.49 | bandwidth at slow 61.2 MHz, 1.45 MHz down, so about 59.2 MHz on the extraction |
+| 2 | 1 with M1N's share (MN1) 20% higher, to win the bandwidth back | 0.942 / 24.85 | supply at tt 0.985 mA, and peaking at slow_lowrc 0.865 dB, 0.04 dB up, past the peaking margin on the extraction |
+| 3 | a third of the input unit's current from a Widlar cell on rppd, so that it rises with temperature and with best-case passives (each corner's MN3 scaled to the cell's own figures: 14% more at ff, 125 C and at slow_lowrc, 6% at slow, 4% less at fast, 9% at slow_cold) | 0.821 / 23.66 | highest open-loop phase -74.5 degrees at slow and -74.8 at slow_lowrc, past the order_reduction row's -75, and 1 dB of open-loop gain at slow_lowrc |
+
+Longer NMOS mirrors in the bias block (4 um) and a longer M1L (2 um) gave 1.041 and 1.048 dB, and a larger C2 0.938 dB with 2.3 MHz less bandwidth at slow. The unit current uniformly 10% higher gives 0.875 dB and 23.93 nA, but 55 uA more at tt. Only the passives separate slow, where the bandwidth binds, from slow_lowrc and ff at 125 C, where the damping does. In scratch decks with MN3 11% larger at the three corners with best-case passives and 10% smaller at the two with worst-case ones, every row of the ac, noise, openloop, loop and step benches holds on the schematic, with 0.861 dB and 23.86 nA at ff, 1.32 V and 125 C, 63.3 MHz at slow and -75.5 degrees at slow_lowrc. Such a current is a fixed voltage over an rppd, and it needs a reference that does not move with temperature, which the IP does not have, since every one of its voltages is a gate voltage or a share of the supply. So the design keeps its sizes, and peaking_fast_hot and noise_fast_hot stand in signoff/pending with the landed figures.
