@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, Spine, cap_taps, centroid, gate_contacts, gate_slots, gate_to_drain, place_units, tap_rail  # noqa: E402
+from drawing import Drawing, Spine, cap_taps, centroid, gate_contacts, gate_slots, gate_to_drain, place_units, snap, tap_rail  # noqa: E402
 
 # devices: kind, drain, gate, source, total width and length in um, fingers
 # The trim legs I0, I1 and I2 are the schematic's parallel units XI0A to XI2D.
@@ -60,6 +60,7 @@ DEVICES = {
     'MDN': ('nmos', 'RD', 'RC', 'VSS', 0.15, 1.0, 1),
     'MDP': ('pmos', 'RD', 'RC', 'VDD', 0.3, 1.0, 1),
     'SRC': ('pmos', 'RC', 'PDN', 'VDD', 0.15, 2.0, 1),
+    'MSH': ('pmos', 'RC', 'RST', 'VDD', 0.15, 8.0, 1),
     'N8':  ('nmos', 'RSTN', 'RD', 'VSS', 0.15, 1.0, 1),
     'N8P': ('nmos', 'RSTN', 'PD', 'VSS', 0.5, 0.13, 1),
     'P8':  ('pmos', 'RSTN', 'RD', 'P8S', 0.15, 1.0, 1),
@@ -99,8 +100,8 @@ LOGIC_ROWS = [
     [(('SR', 'SB', 'N3', 'N6'), 'plain'), (('N5', 'N4'), 'plain'), (('N7', 'SN', 'SNG'), 'plain'),
      (('N8P', 'N8', 'N9'), 'plain'), (('MDN',), 'plain'), (('MNG',), 'plain'), (('MNR',), 'plain')],
     [(('SG1', 'SG3', 'SG2'), 'plain'), (('P3', 'P6', 'P5', 'P4'), 'plain'), (('P7',), 'plain'),
-     (('SE1', 'SRC'), 'plain'), (('P8P', 'P8', 'P9'), 'plain'), (('MDP',), 'plain'), (('MPR',), 'plain'),
-     (('MPC',), 'plain')],
+     (('SE1', 'SRC'), 'plain'), (('P8P', 'P8', 'P9', 'MSH'), 'plain'), (('MDP',), 'plain'),
+     (('MPR',), 'plain'), (('MPC',), 'plain')],
 ]
 LOGIC_X = 95.0
 LOGIC_NETS = ['VSS', 'VDD', 'PD', 'ALC', 'PDN', 'ALCN', 'EN', 'ENN', 'VNS', 'IBIAS', 'REF', 'G1', 'G3', 'G2',
@@ -215,7 +216,7 @@ logic = Spine(drawing, LOGIC_NETS, first=LOGIC_X - 2.0)
 y_logic = 0.0
 for arrays in LOGIC_ROWS:
     y_logic = draw_row(arrays, y_logic, logic, LOGIC_X)
-assert y_logic <= y, 'the mode logic reaches the resistors'
+assert snap(y_logic) <= snap(y), 'the mode logic reaches the resistors'
 for index, net in enumerate(FEEDS):
     y_feed = FEED_Y + FEED_PITCH * index
     logic.reach[net].append(y_feed)

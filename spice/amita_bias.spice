@@ -83,12 +83,17 @@ XSNG VNS  ENN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * RC starts at VSS on any ramp and charges only once the supply carries the stack of
 * MPR, MNG and MNR. The threshold rises with the supply, so a slow ramp holds RST longer.
 XMNR RS   IBIAS VSS VSS sg13_lv_nmos w=0.5u l=24u       ; about 80 nA, 0.5 um wide like the mirror below, so the ratios hold over the corners
-XMNG RP   RP   RS   VSS sg13_lv_nmos w=0.5u l=16u       ; long, so that the stack needs about 0.4 V even at 125 C
+XMNG RP   RP   RS   VSS sg13_lv_nmos w=0.5u l=16u       ; long, so that the stack needs more supply at 125 C
 XMPR RP   RP   VDD  VDD sg13_lv_pmos w=2u l=2u ng=4
 XMPC RC   RP   VDD  VDD sg13_lv_pmos w=0.5u l=32u       ; about 1.4 nA
 XCR  RC   VSS  cap_cmim w=36.5u l=36.5u                  ; 2 pF, 0.6 to 0.8 ms to the threshold
 XMDN RD   RC   VSS VSS sg13_lv_nmos w=0.15u l=1u         ; small gates, whose leakage would charge RC
 XMDP RD   RC   VDD VDD sg13_lv_pmos w=0.3u l=1u
+
+* once RST falls, MSH holds RC at VDD
+* RC's 1.4 nA alone barely defines it at DC, and the operating point can then fail. MSH takes
+* RST, not RD, since at a supply of a few hundred mV RST follows VDD and RD does not.
+XMSH RC   RST  VDD VDD sg13_lv_pmos w=0.15u l=8u          ; long, for little leakage into RC while RST is high
 
 * PD holds RC at VDD, and RST is RD or PD
 XSRC RC   PDN  VDD VDD sg13_lv_pmos w=0.15u l=2u         ; long, for little leakage while PD is low

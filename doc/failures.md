@@ -322,7 +322,9 @@ The reset now charges a cap_cmim RC to VSS from a mirror of a reference stack (M
 | no keeper, mirror of 0.15 by 10 um against 1.5 by 1 um, MNR 0.15 by 4 um | 26 us to 0.52 ms from the supply to release over the corners, so the 1 ms ramp failed at four corners | the mirror ratios of unequal widths and lengths moved the charging current from 0.5 to 6.8 nA |
 | every mirror device 0.5 um wide, threshold near VDD/2, a feedback mirror switched by RST | the five corners held, but at ff and 125 C the 1 ms ramp failed with the bench current present | the stack conducted from 0.3 V there, the feedback switch charged RC while RST was still low at low supply, and the inverter's 3 um2 of gate leaked 1 nA into RC |
 
-The last version dropped the feedback, shrank the inverter's gates to 0.45 um2 in all and lengthened MNG to 16 um, so the stack needs about 0.4 V even at 125 C. In the same scratch runs RST then stays high for 0.6 to 0.8 ms after a 1 us ramp, at least 160 us of the 1 ms ramp lies above 0.7 of the supply with RST high (at ff, 1.08 V and 125 C), and a 2 ms ramp fails at fast and at ff and 125 C. With the drawn block extracted, `signoff sim` of the reset bench at the five corners gives 379 to 807 us of RST high above 0.7 of the supply, and RST falls 79 to 807 us after the ramp's end. The startup, wake, modes and supply benches give the same figures as before (supply 0.940 mA and power-down 0.20 uA at tt), and the calibration bench at tt the same codes.
+The fourth version dropped the feedback, shrank the inverter's gates to 0.45 um2 in all and lengthened MNG to 16 um, so that the stack needs more supply at 125 C. It held every ramp, but in the clean-clone CI run of commit f4891da the calibration bench's step run at fast with ALC high on 20 uA, code 2, lost its operating point (gmin and source stepping and the transient fallback all failed), which the landed design had found. RC, charged by 1.4 nA, is barely defined at DC. Tying RC to VDD, or a 16 times stronger MPC, let the same deck converge. A keeper of sixteen mirror units switched by RD latched at ff and 125 C at a supply under 0.2 V, where RD stays low, and the same keeper switched by RST put a nearly floating node between the mirror and the switch, on which the reset bench's 20 us ramp at slow_cold stopped with a time step too small. The landed version holds RC at VDD with MSH, a long PMOS from VDD switched by RST, which follows the supply while it is low. It costs the 1 ms ramp at ff and 125 C about 85 us of its 200 us margin, through MSH's leakage.
+
+In scratch runs of the schematic RST then stays high for 0.6 to 0.8 ms after a 1 us ramp, and at least 71 us of the 1 ms ramp lies above 0.7 of the supply with RST high (at ff, 1.08 V and 125 C). With the drawn block extracted, `signoff sim` of the reset bench at the five corners gives 373 to 797 us of RST high above 0.7 of the supply, and RST falls 73 to 796 us after the ramp's end. The step run that had failed converges at every code, and the startup, wake and modes benches give the same figures as before.
 
 ## Peaking and noise at ff, 1.32 V and 125 C with best-case passives
 
