@@ -26,7 +26,7 @@ AMITA is a photodiode transimpedance front end for industrial light curtains and
 | high | low | servo on: DC and slow photocurrent (0 to 50 uA) taken off IN, pulses pass | REF within 2 mV | 2.2 uA |
 | either | high | powered down: IBIAS shunted to VSS, gate lines at their rails, OUT and REF at VSS | VSS | 0.023 uA in all |
 
-The servo's loop crosses unity between 0.6 and 1.4 kHz over the corners and from dark to 50 uA, so a 2 us pulse droops by at most 0.17%, while 100 Hz lamp flicker is cut by 16 to 22 dB. An ambient step takes OUT away from REF for under 1.1 ms. After PD falls, the output settles within 5 mV in under 9 us with ALC low, and with ALC high OUT stays within 1 mV of its settled level from at most 1 ms after PD falls (pd_wake_alc row).
+The servo's loop crosses unity between 0.6 and 1.4 kHz over the corners and from dark to 50 uA, so a 2 us pulse droops by at most 0.17%, while 100 Hz lamp flicker is cut by 16 to 22 dB. An ambient step takes OUT away from REF for under 1.1 ms. After PD falls, the output settles within 5 mV in under 9 us with ALC low, and with ALC high OUT stays within 1 mV of its settled level from at most 1 ms after PD falls (pd_wake_alc row). The 1 ms holds after PD falls. After ALC rises, or at power-up with ALC high, VI starts at VDD and OUT takes longer to reach REF.
 
 ## Operating conditions
 

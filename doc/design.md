@@ -188,7 +188,7 @@ The servo's figures in the CI run of commit f076285 (clean clone, `.ci/run`), ev
 
 The unity-gain frequency runs from 0.60 to 1.37 kHz over the corners and from dark to 50 uA, inside the plan's window of 0.5 to 1.6 kHz. The slowest corner is slow_cold, where the Widlar current falls short of a true PTAT law (its logarithm shrinks as the current grows) and the integrator's tail with it. The servo's phase margin, read from the transimpedance below 100 kHz, is 65 to 78 degrees in the same run (servo bench), and the transimpedance peaks 1.3 to 2.5 dB above its flat band near 2 to 3 kHz, where the regulation loop's pole adds its lag.
 
-Over 20 mismatch samples at tt the residual offset at dark runs from -1.46 mV (sample 11) to +0.51 mV, against 2 mV. Without mismatch it is -0.18 mV at tt and -0.43 to +0.15 mV over the corners at dark, and with 50 uA it rises to 2.5 mV at slow, where the integrator's output sits low in its range and its gain falls (scratch decks of the schematic). The servo draws 2.2 uA more at tt with ALC high, and in power-down the IP draws 23 nA at tt and 0.33 uA at slow and slow_lowrc. The output settles within 5 mV 5.4 to 8.6 us after PD falls.
+Over 20 mismatch samples at tt the residual offset at dark runs from -1.46 mV (sample 11) to +0.51 mV, against 2 mV. Without mismatch it is -0.27 mV at tt and -0.56 to +0.10 mV over the corners at dark, and with 50 uA it rises to 4.5 mV at slow and 2.4 mV at slow_lowrc, where the integrator's output sits low in its range and its gain falls (0.07 mV at tt). These come from the offset bench on the five extracted blocks at commit 45e4921, `signoff sim` for the dark and a copy of its deck with 50 uA of photocurrent for the rest. The servo draws 2.2 uA more at tt with ALC high, and in power-down the IP draws 23 nA at tt and 0.33 uA at slow and slow_lowrc. The output settles within 5 mV 5.4 to 8.6 us after PD falls.
 
 With ALC low the servo adds 7.0 fF to IN and 2.3 fF to OUT in its own extraction, and in the macro IN carries 26 fF to VSS and OUT 24 fF to VSS, against 23 and 19 fF before the servo. MS, sized to carry 55 uA, leaks 2.9 nA into IN at slow with its gate at VDD (0.05 nA at tt, 18 nA at ff, 1.08 V and 125 C), against the plan's budget of 1 nA at 125 C (scratch deck of the extracted servo). That is 29 uV on OUT, beside the photodiode's own 0.3 uA of dark current at 125 C, so the budget is left missed and noted here.
 
