@@ -9,6 +9,7 @@ Rows 19 to 23 come from the review of the plan's later steps, the ambient-light 
 Rows 29 to 36 are failing cases met while the servo and power-down were designed, each measured on a scratch deck of the schematic before its fix.
 Rows 37 to 40 come from running the landed servo and power-down outside CI and from a first trial of d_cosim. Rows 41 to 48 of that review cover the four-stage core and the differential version, which are not built, and are not listed here.
 Rows 49 to 54 are failing cases met while the calibration was built, each measured before its fix.
+Rows 55 and 56 are failing cases found later on the landed design, each measured before its fix or its listing.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +250,13 @@ Rows 49 to 54 are failing cases met while the calibration was built, each measur
      - defeats the search's first bit
      - Three warm-up periods (WARM) ahead of the first bit, with the sink toggling and the integrators in auto-zero; 2.9 us on a 27.7 ms calibration. At slow the search then goes 4, 2, 1 to code 0, the best code there.
      - logic_bench row (the first bit's settling halves) and the calibration bench's trial codes at every corner
+   * - 55
+     - On a supply ramp slower than about 3 us MNR drains RD faster than CR holds it, so RST never rises.
+     - logic starts unreset
+     - RC charges from VSS only once the supply carries a stack.
+     - reset_asserted and reset_released rows
+   * - 56
+     - At ff, 1.32 V, 125 C with best-case passives the loop peaks 1.11 dB, with 25.09 nA of noise.
+     - misses peaking and noise
+     - Not fixed: three attempts cost bandwidth at slow or order reduction.
+     - peaking_fast_hot and noise_fast_hot rows

@@ -28,6 +28,8 @@ AMITA is a photodiode transimpedance front end for industrial light curtains and
 
 The servo's loop crosses unity between 0.6 and 1.4 kHz over the corners and from dark to 50 uA, so a 2 us pulse droops by at most 0.17%, while 100 Hz lamp flicker is cut by 16 to 22 dB. An ambient step takes OUT away from REF for under 1.1 ms. After PD falls, the output settles within 5 mV in under 9 us with ALC low, and with ALC high OUT stays within 1 mV of its settled level from at most 1 ms after PD falls (pd_wake_alc row). The 1 ms holds after PD falls. After ALC rises, or at power-up with ALC high, VI starts at VDD and OUT takes longer to reach REF.
 
+At power-up the power-on reset holds the calibration logic in its reset state (sink off, code from the TRIM pins, CAL_DONE low) until 0.6 to 0.8 ms after the supply and IBIAS are present, and a CAL edge counts only after that. PD resets the logic at once and releases it as soon as PD falls. The reset is shown for supply ramps of 1 us to 1 ms at every corner, with IBIAS present from the start or ramped with the supply (see Power-on reset below). A 2 ms ramp with IBIAS present from the start leaves RST low while the supply is above 0.7 of its final value at fast (scratch runs of the schematic).
+
 ## Operating conditions
 
 | quantity | value |
@@ -45,7 +47,7 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives),
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run (`.ci/run`) of commit 6b69ec9, unless a section names another run. signoff/amita.toml runs every bench on the five drawn blocks, each extracted, in the full loop, with the calibration's blocks present and idle as schematics and the logic through d_cosim, and with ALC and PD low unless a row says otherwise. signoff calls that netlist "configured". That run ended SIGNOFF OPEN, every failed row standing in signoff/pending. The top-level wiring between the blocks is extracted only in signoff/amita_macro.toml (see Area and layout). Limits are the specification's, except the rows marked as the project's own.
+Every figure below comes from the clean-clone CI run (`.ci/run`) of commit 9759020, unless a section names another run. signoff/amita.toml runs every bench on the five drawn blocks, each extracted, in the full loop, with the calibration's blocks present and idle as schematics and the logic through d_cosim, and with ALC and PD low unless a row says otherwise. signoff calls that netlist "configured". That run ended SIGNOFF OPEN, every failed row standing in signoff/pending. The top-level wiring between the blocks is extracted only in signoff/amita_macro.toml (see Area and layout). Limits are the specification's, except the rows marked as the project's own.
 
 | row | limit | tt | slow | slow_cold | fast | slow_lowrc |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -64,7 +66,7 @@ Every figure below comes from the clean-clone CI run (`.ci/run`) of commit 6b69e
 | lowest open-loop phase, 3 to 300 MHz, deg (own row) | at least -105 | -89.7 | -87.3 | -89.6 | -99.3 | -87.3 |
 | highest open-loop phase, 3 to 300 MHz, deg (own row) | at most -75 | -85.6 | -76.8 | -83.8 | -86.8 | -78.8 |
 
-Over 20 mismatch samples at tt (fixed seeds) the lowest open-loop gain is 65.7 dB (sample 10, limit 60 dB) and the worst settling 17.7 ns (sample 14, limit 30 ns). The model's closed-loop bandwidth agrees with the transistors' within 1.09% (slow_lowrc) to 1.40% (slow), limit 10%, and the model settles to 0.1% in 20.1 to 32.1 ns (stretch row, at most 100 ns).
+Over 20 mismatch samples at tt (fixed seeds) the lowest open-loop gain is 66.5 dB (sample 9, limit 60 dB) and the worst settling 17.4 ns (sample 14, limit 30 ns). The model's closed-loop bandwidth agrees with the transistors' within 1.09% (slow_lowrc) to 1.40% (slow), limit 10%, and the model settles to 0.1% in 20.1 to 32.1 ns (stretch row, at most 100 ns).
 
 ### Ambient-light servo and power-down
 
@@ -86,9 +88,20 @@ These rows are the project's own. The servo's rows run with ALC high, and the 50
 | servo unity-gain frequency with 50 uA, kHz (printed) | 0.5 to 1.6 | 0.99 | 1.02 | 0.60 | 1.26 | 1.36 |
 | rejection of 100 Hz flicker at dark, dB (printed) | at least 14 | 19.8 | 20.7 | 15.9 | 22.0 | 22.0 |
 
-Over 20 mismatch samples at tt, OUT minus REF at dark with ALC high runs from -1.35 mV (sample 4) to 0.40 mV (sample 17), against 2 mV. The power-down current at the corners other than tt is printed against the same 1 uA. It rose from 23 nA to 0.20 uA at tt because the servo's park generator runs in power-down. The unity-gain frequencies and the flicker rejection are printed against the plan's budgets and gate nothing.
+Over 20 mismatch samples at tt, OUT minus REF at dark with ALC high runs from -0.85 mV (sample 19) to 0.99 mV (sample 5), against 2 mV. The power-down current at the corners other than tt is printed against the same 1 uA. It rose from 23 nA to 0.20 uA at tt because the servo's park generator runs in power-down. The unity-gain frequencies and the flicker rejection are printed against the plan's budgets and gate nothing.
 
-The noise with ALC high at dark misses 25 nA at slow_lowrc by 0.36 nA and stands in signoff/pending. There the front end alone gives 23.7 nA, and the shot noise of the standing current through MS and the sink adds about 7 nA. The design failures give the three attempts.
+The noise with ALC high at dark misses 25 nA at slow_lowrc by 0.36 nA and stands in signoff/pending. It also fails at ff, 125 C with best-case passives at both ends of the supply, by more than at slow_lowrc. There the front end alone gives 23.7 nA, and the shot noise of the standing current through MS and the sink adds about 7 nA. The design failures give the three attempts.
+
+### Power-on reset
+
+The reset rows are the project's own. The reset bench ramps the supply of the whole top in 1 us, 20 us and 1 ms, with IBIAS present from the start or ramped with the supply, ALC and PD low and CLK stopped. Worst of the six cases at each corner:
+
+| row | limit | tt | slow | slow_cold | fast | slow_lowrc |
+| --- | --- | --- | --- | --- | --- | --- |
+| RST high while the supply is above 0.7 of its final value, us | at least 1 | 541 | 613 | 703 | 373 | 468 |
+| RST low after the ramp's end, us | at most 1000 | 725 | 796 | 703 | 602 | 652 |
+
+The shortest time high comes from the 1 ms ramp and the latest release from the 1 us ramp. The reset draws about 80 nA from the supply once it is up, and none in power-down.
 
 ### Dipole calibration
 
@@ -159,15 +172,17 @@ The output offset at dark with ALC low (OUT minus REF with no photocurrent, dark
 
 ### Not met
 
-Besides the five margin rows above, three cases are not met and stand in signoff/pending with their best figures:
+Besides the five margin rows above, five cases are not met and stand in signoff/pending with their best figures:
 
 | case | limit | best figure | status |
 | --- | --- | --- | --- |
-| input noise with ALC high at dark, slow_lowrc | at most 25 nA | 25.22 nA (CI run of commit f076285) | unmet after three recorded attempts |
+| input noise with ALC high at dark, slow_lowrc | at most 25 nA | 25.36 nA (CI run of commit 9759020), and it fails at ff, 125 C with best-case passives at both ends of the supply | unmet after three recorded attempts |
+| peaking at ff, 1.32 V and 125 C with best-case passives, outside the locked corners | at most 1 dB | 1.109 dB (CI run of commit 9759020) | unmet after three recorded attempts |
+| input noise at the same corner | at most 25 nA | 25.09 nA (CI run of commit 9759020) | unmet after the same three attempts |
 | headroom at the fast and hot crossing (ff, 1.08 V, 125 C), outside the locked corners | at least 100 mV | 49.9 mV (`make crossings`) | unmet after four recorded attempts, out of reach with one input unit |
 | servo unity-gain frequency with 50 uA at the fast and hot crossing, printed | 0.5 to 1.6 kHz | 2.65 kHz (`make crossings`) | printed, gates nothing |
 
-With the servo on, its standing current's shot noise in MS and the sink adds about 7 nA to the 23.7 nA of the front end at slow_lowrc. At the fast and hot crossing IN rests at 0.31 V, M1N sits 50 mV inside saturation in the dark and M2 56 mV at the top of a 10 uA pulse. M1N's margin and M2's share the room between OUT's level and M1N's threshold, so widening one moves the shortfall to the other. No locked row is pending.
+With the servo on, its standing current's shot noise in MS and the sink adds about 7 nA to the 23.7 nA of the front end at slow_lowrc. At the fast and hot crossing IN rests at 0.31 V, M1N sits 50 mV inside saturation in the dark and M2 56 mV at the top of a 10 uA pulse. M1N's margin and M2's share the room between OUT's level and M1N's threshold, so widening one moves the shortfall to the other. At ff, 1.32 V and 125 C with best-case passives the loop is the least damped of all; its transimpedance (79.22 dBOhm) and bandwidth (87.0 MHz) hold there, while its peaking and noise miss. Every lever that damps it there costs the bandwidth at slow, the peaking margin at slow_lowrc, the open-loop phase window or the supply margin at tt (design failures). No row of the locked file is pending.
 
 ## Curves
 
@@ -201,10 +216,10 @@ Each block is drawn by its own script in layout/, and each is clean in DRC and m
 | --- | --- | --- | --- |
 | amita_amp (core) | 8676 | 213 | bandwidth 61.0 MHz at slow |
 | amita_fb (Rf and Cf) | 684 | 15 | bandwidth 62.5 MHz at slow |
-| amita_bias | 24735 | 853 | start-up 9.0 us at slow |
+| amita_bias | 25558 | 968 | start-up 9.0 us at slow |
 | amita_replica | 8490 | 41 | noise 19.3 nA at slow |
 | amita_servo | 23969 | 2057 | bandwidth 62.6 MHz at slow, servo off |
-| amita (macro, front end) | 103264 | 3300 | bandwidth 60.5 MHz at slow |
+| amita (macro, front end) | 103823 | 3415 | bandwidth 60.5 MHz at slow |
 
 The macro's area is its bounding box, of which about a third is empty beside the servo, which stands next to the feedback network to keep IN and OUT short. The MIM capacitors of the bias block's gate lines, the replica and the servo take about 23,000 um2 of it. With ALC low the servo adds about 10 fF to IN and 8 fF to OUT in its own extraction (its prefilter gates and their wiring included). Its source MS leaks 2.9 nA into IN at slow with the servo off (0.05 nA at tt), against the plan's budget of 1 nA at 125 C. That is 29 uV on OUT, beside the photodiode's own 0.3 uA of dark current at 125 C (scratch deck of the extracted servo).
 

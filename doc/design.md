@@ -90,6 +90,8 @@ The noise row follows the peaking at slow_lowrc, because the amplifier's noise c
 
 The project's margin rows ask for about 10% in hand on every locked row, and for bandwidth and peaking held with the photodiode and the next stage each at 0.8 and 1.2 pF. The design holds the peaking, settling, start-up, phase margin and supply current margins, and misses the bandwidth (61.5 MHz against 66 at slow), noise (23.5 nA against 22.5 at slow_lowrc) and open-loop gain (61.4 dB against 63 at slow_lowrc) margins and both load rows. The reason is one trade. The bandwidth at slow is capped by the Rf Cf pole with worst-case passives, and a smaller Cf under-damps slow_lowrc and fast, where only more output-stage current damps it again, and the supply margin leaves none at tt. The four attempts are in the design failures, and the datasheet gives the DC input range and the load capacitance over which the rows hold.
 
+The least damped case of all lies outside the locked corners: fast transistors at 125 C and 1.32 V with best-case Rf and Cf. The rows transimpedance_fast_hot, bandwidth_fast_hot, peaking_fast_hot and noise_fast_hot run the ac and noise benches there, the fast corner heated to 125 C. The loop peaks by 1.109 dB and the input noise is 25.09 nA, against 1 dB and 25 nA, and both rows stand in signoff/pending. At 1.32 V the PMOS mirrors' outputs sit at a larger drain voltage than their diodes, so M1N and the fast feed carry 30% and 17% more current than at 1.08 V. The nested zero then moves above OUT's pole and the amplifier's phase at the crossover falls by about 4 degrees. On the schematic the same corner peaks by 0.90 dB at 1.08 V and 1.02 dB at 1.32 V (`signoff sim --schematic`, with the operating points behind the currents above). Every lever that damps this corner costs the bandwidth at slow, the peaking margin at slow_lowrc, the order reduction or the supply margin at tt. The three attempts are in the design failures. A stage current that rises with best-case passives and falls with worst-case ones meets every row in scratch decks, but it needs a reference voltage that does not move with temperature, which the IP does not have.
+
 ## Trim
 
 TRIM2 to TRIM0 switch 0 to 7 units of a 4 uA leg from the bias block into N2.
@@ -169,7 +171,9 @@ In power-down the servo parks VI near its dark level instead of at VDD, so that 
 
 Every servo current comes from VNS, the bias block's IBIAS diode line, which the bias block switches through to the servo only while EN (ALC high and PD low) is high, and grounds otherwise. The bias block also holds the mode logic. With PD high it shunts IBIAS to VSS, pulls the PMOS gate-line nodes G1, G3 and G2 to VDD, so that VB1, VB3 and VB2 follow through their filters, and pulls REF to VSS. The servo's SO pulls OUT to VSS. Every node of the bias block and the servo has a rail or a defined level in power-down (N2 and the trim leg's sources included), so the operating point with PD high converges at every corner without the transient fallback that ngspice used at slow_cold before. Only N3 and FD inside the amplifier core still float between two off devices, and the operating point converges without a device there.
 
-The bias block also makes RST, the calibration logic's asynchronous reset. MNR, a small copy of the IBIAS mirror, discharges a node that a 0.2 pF cap_cmim to VDD holds high while the supply ramps, and PD pulls it to VDD. Two inverters drive RST. It falls 1.3 to 2.8 us after the ramp starts, well before the output settles, and draws no static current once low (scratch decks of the startup bench at the five corners).
+The bias block also makes RST, the calibration logic's asynchronous reset. RC, a 2 pF cap_cmim to VSS, starts at VSS on any supply ramp. MPC charges it with a 1.4 nA copy of the current in the stack of MPR, MNG and MNR (about 80 nA from the IBIAS mirror), so it charges only once the supply carries a PMOS and an NMOS gate voltage in series. The inverter of MDN and MDP compares RC with about half the supply and drives RD, and RST is RD or PD, through a NOR and an inverter. After a fast ramp RST therefore falls 0.6 to 0.8 ms after the supply and IBIAS are present. On a slow ramp the threshold climbs with the supply, so RST stays high until the supply is close to its final value. Once RST falls, MSH, a long PMOS from VDD, holds RC at VDD, which also defines RC in an operating point. PD pulls RC to VDD, so PD resets the logic at once and releases it as soon as it falls, and the delay acts at power-up only. MSH takes RST rather than RD because below about 0.2 V of supply RD does not follow VDD while RST does, and a keeper on RD latched RC high there. The stack draws its 80 nA all the time, and nothing else of the reset draws static current.
+
+The reset bench (bench/reset.spice) ramps the supply of the whole top in 1 us, 20 us and 1 ms, with IBIAS present from the start or ramped with the supply, and prints the time that RST spends above VDD/2 while the supply is above 0.7 of its final value, and the time from the ramp's end until RST falls for good. Its rows are the project's own. RST is shown over ramps of 1 us to 1 ms: in the clean-clone CI run of commit 9759020 it stays high for 373 to 797 us while the supply is above 0.7 of its value, the least at fast on the 1 ms ramp, and falls 73 to 796 us after the ramp's end, the latest at slow on the 1 us ramp. A 2 ms ramp with IBIAS present from the start leaves RST low above 0.7 of the supply at fast (scratch runs of the schematic).
 
 The lv NMOS sets three constraints at these currents. Its long-channel Early voltage is about 3 V in weak inversion, so the integrator's pair is self-cascoded. At 125 C a PMOS drain leaks about 57 pA per um of width into its well, so the integrator's devices are narrow and the mirror's diode and output leak alike. And a long PMOS at 0.38 V of Vsg draws about 0.2 pA/um2 of gate current, so the mirror runs at a lower Vsg.
 
@@ -192,7 +196,7 @@ Over 20 mismatch samples at tt the residual offset at dark runs from -1.46 mV (s
 
 With ALC low the servo adds 7.0 fF to IN and 2.3 fF to OUT in its own extraction, and in the macro IN carries 26 fF to VSS and OUT 24 fF to VSS, against 23 and 19 fF before the servo. MS, sized to carry 55 uA, leaks 2.9 nA into IN at slow with its gate at VDD (0.05 nA at tt, 18 nA at ff, 1.08 V and 125 C), against the plan's budget of 1 nA at 125 C (scratch deck of the extracted servo). That is 29 uV on OUT, beside the photodiode's own 0.3 uA of dark current at 125 C, so the budget is left missed and noted here.
 
-The noise with ALC high at dark misses the specification's 25 nA at slow_lowrc by 0.22 nA and stands in signoff/pending. The standing current's shot noise in MS and the sink alone adds about 7 nA to the 23.7 nA of the front end with the servo off there, and the design failures give the three attempts and this analysis.
+The noise with ALC high at dark misses the specification's 25 nA at slow_lowrc by 0.36 nA and stands in signoff/pending. It also fails at ff, 125 C with best-case passives at both ends of the supply, by more than at slow_lowrc. The standing current's shot noise in MS and the sink alone adds about 7 nA to the 23.7 nA of the front end with the servo off there, and the design failures give the three attempts and this analysis.
 
 ## Dipole calibration
 
@@ -340,7 +344,7 @@ The core (layout/amita_amp.py) places its 36 input units (1 M3, 7 MF, 28 M1F) in
 
 The feedback network (layout/amita_fb.py) is one upright rppd body with Cf beside its middle. IN leaves at the foot of Rf on Metal5 and OUT at its head on TopMetal1, so the two never run side by side.
 
-The bias block (layout/amita_bias.py) has the NMOS mirror (MN0, MN1, MN3, MN2) as one common-centroid array of 21 units with a dummy at each end, beside MT's two input units and the TRIM inverters. MN0 and MN2 are exactly centred, and MN1 and MN3 sit a seventh of a pitch off, since three of the devices have odd counts. The PMOS diodes MP3 and MP1 have a row of their own. The seven trim units stand in one row with MP2 at their centre and their switches beside them. The three gate-line rppd lie along the block above the rows and their cap_cmim stand in a row above them. The mode logic and the power-down switches (17 minimum-length devices) stand in two rows of their own right of the trim row, under the resistors, with a small spine of their own whose nets cross over the trim row on Metal4.
+The bias block (layout/amita_bias.py) has the NMOS mirror (MN0, MN1, MN3, MN2) as one common-centroid array of 21 units with a dummy at each end, beside MT's two input units and the TRIM inverters. MN0 and MN2 are exactly centred, and MN1 and MN3 sit a seventh of a pitch off, since three of the devices have odd counts. The PMOS diodes MP3 and MP1 have a row of their own. The seven trim units stand in one row with MP2 at their centre and their switches beside them. The three gate-line rppd lie along the block above the rows and their cap_cmim stand in a row above them, with the reset's RC at the end of the row, its bottom plate on a VSS line of its own. The mode logic, the power-down switches and the reset stand in two rows of their own right of the trim row, under the resistors, with a small spine of their own whose nets cross over the trim row on Metal4. The reset's long devices (MNR 24 um, MNG 16 um, MPC 32 um) sit at the far end of those rows, and every device of its mirror is 0.5 um wide.
 
 The replica (layout/amita_replica.py) draws MR as one input unit between two dummies on the block's bottom edge, MRL as six units like M3L, and its 10 pF as two plates of 81 by 40.5 um, since one MIM may not exceed 5625 um2.
 
@@ -354,9 +358,9 @@ Each drawn block has a configuration of its own with its locked row, run with th
 | --- | --- | --- | --- | --- | --- |
 | amita_amp | no violation | 11 devices, 7 ports | bandwidth 87.0 / 61.2 / 120.6 MHz | 8676 | 213 |
 | amita_fb | no violation | 2 devices, 3 ports | bandwidth 89.2 / 62.7 / 123.7 MHz | 682 | 15 |
-| amita_bias | no violation | 47 devices, 14 ports | start-up 7.1 / 9.0 / 5.7 us | 23775 | 707 |
+| amita_bias (CI run of commit 9759020) | no violation | 67 devices, 15 ports | start-up 7.1 / 9.0 / 5.7 us | 25558 | 968 |
 | amita_replica | no violation | 4 devices, 4 ports | noise 18.4 / 19.3 / 16.3 nA | 8490 | 41 |
 | amita_servo | no violation | 64 devices, 8 ports | bandwidth 89.2 / 62.7 / 123.7 MHz | 17715 | 1404 |
-| amita_macro | no violation | 128 devices, 11 ports | bandwidth 86.2 / 60.7 / 119.2 MHz | 88387 | 2501 |
+| amita_macro (CI run of commit 9759020) | no violation | 176 devices, 11 ports | bandwidth 85.9 / 60.5 / 118.8 MHz | 103823 | 3415 |
 
-In the macro's extraction IN carries 26 fF to VSS and 3.4 fF to OUT, and OUT 24 fF to VSS and 11 fF to VDD, against 19, 12 and 11 fF in the core's own. Most of the servo's 1404 fF of wiring is the extractor's share of the long devices' gate area to bulk and coupling under the capacitor plates, none of it on IN or OUT. The macro's bounding box grew from 49,442 to 88,387 um2, because the servo stands beside the feedback network, where IN and OUT stay short, and leaves the space under it empty.
+In the macro's extraction IN carries 26 fF to VSS and 3.4 fF to OUT, and OUT 24 fF to VSS and 11 fF to VDD, against 19, 12 and 11 fF in the core's own. Most of the servo's 1404 fF of wiring is the extractor's share of the long devices' gate area to bulk and coupling under the capacitor plates, none of it on IN or OUT. The macro's bounding box, 103,823 um2, is about twice the 49,442 um2 of the first macro with the core alone, because the servo stands beside the feedback network, where IN and OUT stay short, and leaves the space under it empty.

@@ -328,7 +328,7 @@ In scratch runs of the schematic RST then stays high for 0.6 to 0.8 ms after a 1
 
 ## Peaking and noise at ff, 1.32 V and 125 C with best-case passives
 
-The locked corners never combine fast transistors, best-case Rf and Cf, 125 C and a supply above 1.08 V. There the loop is the least damped of all, and `signoff sim` of the ac and noise benches on the five extracted blocks gives 1.109 dB of peaking and 25.09 nA of noise, against 1 dB and 25 nA. The rows peaking_fast_hot and noise_fast_hot now run there, at the fast corner heated to 125 C. At 1.08 V the same corner gives 0.98 dB and 24.7 nA. At 1.32 V the PMOS mirrors' outputs sit at a larger drain voltage than their diodes, so M1N carries 30% and the fast feed 17% more current than at 1.08 V (operating point of the schematic). The nested zero then moves up 22% against 8% for OUT's pole, and the amplifier's phase at the 82 MHz crossover falls from -82 to -86 degrees. No held code repairs it (codes 0 to 7 give 1.12 to 1.14 dB). The noise follows the peaking near 60 MHz and best-case Rf's own current noise at 125 C.
+The locked corners never combine fast transistors, best-case Rf and Cf, 125 C and a supply above 1.08 V. There the loop is the least damped of all, and `signoff sim` of the ac and noise benches on the five extracted blocks gives 1.109 dB of peaking and 25.09 nA of noise, against 1 dB and 25 nA. The rows peaking_fast_hot and noise_fast_hot now run there, at the fast corner heated to 125 C. On the schematic the same corner peaks by 0.90 dB at 1.08 V against 1.02 dB at 1.32 V. At 1.32 V the PMOS mirrors' outputs sit at a larger drain voltage than their diodes, so M1N carries 30% and the fast feed 17% more current than at 1.08 V (operating point of the schematic). The nested zero then moves up 22% against 8% for OUT's pole, and the amplifier's phase at the 82 MHz crossover falls from -82 to -86 degrees. No held code repairs it (codes 0 to 7 give 1.12 to 1.14 dB). The noise follows the peaking near 60 MHz and best-case Rf's own current noise at 125 C.
 
 Every lever trades against the bandwidth at slow (60.7 MHz on the extraction, about 2 MHz under the schematic's 62.6 MHz), the peaking margin at slow_lowrc (0.89 dB against 0.9), the order reduction's -75 degrees at slow and slow_lowrc, and the supply margin at tt (0.940 mA against 0.95). Three attempts, each a scratch copy run with `signoff sim` of the ac, noise, openloop, loop and supply benches at the five corners and at ff, 1.32 V and 125 C on the schematic blocks (base: 1.021 dB and 24.65 nA there):
 
@@ -339,3 +339,7 @@ Every lever trades against the bandwidth at slow (60.7 MHz on the extraction, ab
 | 3 | a third of the input unit's current from a Widlar cell on rppd, so that it rises with temperature and with best-case passives (each corner's MN3 scaled to the cell's own figures: 14% more at ff, 125 C and at slow_lowrc, 6% at slow, 4% less at fast, 9% at slow_cold) | 0.821 / 23.66 | highest open-loop phase -74.5 degrees at slow and -74.8 at slow_lowrc, past the order_reduction row's -75, and 1 dB of open-loop gain at slow_lowrc |
 
 Longer NMOS mirrors in the bias block (4 um) and a longer M1L (2 um) gave 1.041 and 1.048 dB, and a larger C2 0.938 dB with 2.3 MHz less bandwidth at slow. The unit current uniformly 10% higher gives 0.875 dB and 23.93 nA, but 55 uA more at tt. Only the passives separate slow, where the bandwidth binds, from slow_lowrc and ff at 125 C, where the damping does. In scratch decks with MN3 11% larger at the three corners with best-case passives and 10% smaller at the two with worst-case ones, every row of the ac, noise, openloop, loop and step benches holds on the schematic, with 0.861 dB and 23.86 nA at ff, 1.32 V and 125 C, 63.3 MHz at slow and -75.5 degrees at slow_lowrc. Such a current is a fixed voltage over an rppd, and it needs a reference that does not move with temperature, which the IP does not have, since every one of its voltages is a gate voltage or a share of the supply. So the design keeps its sizes, and peaking_fast_hot and noise_fast_hot stand in signoff/pending with the landed figures.
+
+## CI took 59 minutes after the reset bench was added
+
+The clean-clone CI run of commit f4891da took 3,566 s. signoff starts runs in the order of the rows, and the calibration's rows stood last, so its ten runs started 19 minutes in, once every other bench was done, and ran 14 to 20 minutes each while sharing the machine. The reset bench itself added 30 runs of 40 to 50 s. With the calibration's rows first among the project's own, the clean-clone CI run of commit 9759020 took 2,359 s, of which the models configuration's spec check took 2,088 s. That is still above the 30 minutes that CI aims at, and the calibration bench's runs set it. The same step deck alone took 66 s on this machine, against the 49 s recorded above for commit 9ff5274.
