@@ -92,7 +92,7 @@ XMDP RD   RC   VDD VDD sg13_lv_pmos w=0.3u l=1u
 
 * once RST falls, MSH holds RC at VDD
 * RC's 1.4 nA alone barely defines it at DC, and the operating point can then fail. MSH takes
-* RST, not RD, since at a supply of a few hundred mV RST follows VDD and RD does not.
+* RST, not RD, since below about 0.2 V of supply RST follows VDD and RD does not.
 XMSH RC   RST  VDD VDD sg13_lv_pmos w=0.15u l=8u          ; long, for little leakage into RC while RST is high
 
 * PD holds RC at VDD, and RST is RD or PD

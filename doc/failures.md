@@ -338,7 +338,7 @@ Every lever trades against the bandwidth at slow (60.7 MHz on the extraction, ab
 | 2 | 1 with M1N's share (MN1) 20% higher, to win the bandwidth back | 0.942 / 24.85 | supply at tt 0.985 mA, and peaking at slow_lowrc 0.865 dB, 0.04 dB up, past the peaking margin on the extraction |
 | 3 | a third of the input unit's current from a Widlar cell on rppd, so that it rises with temperature and with best-case passives (each corner's MN3 scaled to the cell's own figures: 14% more at ff, 125 C and at slow_lowrc, 6% at slow, 4% less at fast, 9% at slow_cold) | 0.821 / 23.66 | highest open-loop phase -74.5 degrees at slow and -74.8 at slow_lowrc, past the order_reduction row's -75, and 1 dB of open-loop gain at slow_lowrc |
 
-Longer NMOS mirrors in the bias block (4 um) and a longer M1L (2 um) gave 1.041 and 1.048 dB, and a larger C2 0.938 dB with 2.3 MHz less bandwidth at slow. The unit current uniformly 10% higher gives 0.875 dB and 23.93 nA, but 55 uA more at tt. Only the passives separate slow, where the bandwidth binds, from slow_lowrc and ff at 125 C, where the damping does. In scratch decks with MN3 11% larger at the three corners with best-case passives and 10% smaller at the two with worst-case ones, every row of the ac, noise, openloop, loop and step benches holds on the schematic, with 0.861 dB and 23.86 nA at ff, 1.32 V and 125 C, 63.3 MHz at slow and -75.5 degrees at slow_lowrc. Such a current is a fixed voltage over an rppd, and it needs a reference that does not move with temperature, which the IP does not have, since every one of its voltages is a gate voltage or a share of the supply. So the design keeps its sizes, and peaking_fast_hot and noise_fast_hot stand in signoff/pending with the landed figures.
+Longer NMOS mirrors in the bias block (4 um) and a longer M1L (2 um) gave 1.041 and 1.048 dB, and a larger C2 0.938 dB with 2.3 MHz less bandwidth at slow. The unit current uniformly 10% higher gives 0.875 dB and 23.93 nA, but 55 uA more at tt. slow, where the bandwidth binds, differs from slow_lowrc, where the damping binds, only in its passives, and ff at 125 C has the same best-case passives as slow_lowrc. In scratch decks with MN3 11% larger at the three corners with best-case passives and 10% smaller at the two with worst-case ones, every row of the ac, noise, openloop, loop and step benches holds on the schematic, with 0.861 dB and 23.86 nA at ff, 1.32 V and 125 C, 63.3 MHz at slow and -75.5 degrees at slow_lowrc. Such a current is a fixed voltage over an rppd, and it needs a reference that does not move with temperature, which the IP does not have, since every one of its voltages is a gate voltage or a share of the supply. So the design keeps its sizes, and peaking_fast_hot and noise_fast_hot stand in signoff/pending with the landed figures.
 
 ## CI took 59 minutes after the reset bench was added
 
