@@ -86,7 +86,7 @@ XMNR RS   IBIAS VSS VSS sg13_lv_nmos w=0.5u l=24u       ; about 80 nA, 0.5 um wi
 XMNG RP   RP   RS   VSS sg13_lv_nmos w=0.5u l=16u       ; long, so that the stack needs more supply at 125 C
 XMPR RP   RP   VDD  VDD sg13_lv_pmos w=2u l=2u ng=4
 XMPC RC   RP   VDD  VDD sg13_lv_pmos w=0.5u l=32u       ; about 1.4 nA
-XCR  RC   VSS  cap_cmim w=36.5u l=36.5u                  ; 2 pF, 0.6 to 0.8 ms to the threshold
+XCR  RC   VSS  cap_cmim w=36.5u l=36.5u                  ; 2 pF, 0.6 to 0.8 ms to the threshold at the five corners
 XMDN RD   RC   VSS VSS sg13_lv_nmos w=0.15u l=1u         ; small gates, whose leakage would charge RC
 XMDP RD   RC   VDD VDD sg13_lv_pmos w=0.3u l=1u
 
