@@ -28,7 +28,7 @@ AMITA is a photodiode transimpedance front end for industrial light curtains and
 
 The servo's loop crosses unity between 0.6 and 1.4 kHz over the corners and from dark to 50 uA, so a 2 us pulse droops by at most 0.17%, while 100 Hz lamp flicker is cut by 16 to 22 dB. An ambient step takes OUT away from REF for under 1.1 ms. After PD falls, the output settles within 5 mV in under 9 us with ALC low, and with ALC high OUT stays within 1 mV of its settled level from at most 1 ms after PD falls (pd_wake_alc row). The 1 ms holds after PD falls. After ALC rises, or at power-up with ALC high, VI starts at VDD and OUT takes longer to reach REF.
 
-At power-up the power-on reset holds the calibration logic in its reset state (sink off, code from the TRIM pins, CAL_DONE low) until 0.6 to 0.8 ms after the supply and IBIAS are present at the five corners of the table below. At 1.32 V with typical or slow devices at 125 C, or with slow devices at -40 C, which those corners do not cover, it releases later, and no run of this project gives a figure there. A CAL edge counts only once RST has fallen. PD resets the logic at once and releases it as soon as PD falls. The reset is shown for supply ramps of 1 us to 1 ms at each of the five corners, with IBIAS present from the start or ramped with the supply (see Power-on reset below). A 2 ms ramp with IBIAS present from the start leaves RST low while the supply is above 0.7 of its final value at fast (scratch runs of the schematic).
+At power-up the power-on reset holds the calibration logic in its reset state (sink off, code from the TRIM pins, CAL_DONE low) until 0.6 to 0.8 ms after the supply and IBIAS are present at the five corners of the table below (reset bench, CI run of commit 9759020). At 1.32 V with typical or slow devices at 125 C, or with slow devices at -40 C, which those corners do not cover, it releases later, and no run of this project gives a figure there. A CAL edge counts only once RST has fallen. PD resets the logic at once and releases it as soon as PD falls. The reset is shown for supply ramps of 1 us to 1 ms at each of the five corners, with IBIAS present from the start or ramped with the supply (see Power-on reset below). A 2 ms ramp with IBIAS present from the start leaves RST low while the supply is above 0.7 of its final value at fast (scratch runs of the schematic).
 
 ## Operating conditions
 

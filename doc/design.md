@@ -171,7 +171,7 @@ In power-down the servo parks VI near its dark level instead of at VDD, so that 
 
 Every servo current comes from VNS, the bias block's IBIAS diode line, which the bias block switches through to the servo only while EN (ALC high and PD low) is high, and grounds otherwise. The bias block also holds the mode logic. With PD high it shunts IBIAS to VSS, pulls the PMOS gate-line nodes G1, G3 and G2 to VDD, so that VB1, VB3 and VB2 follow through their filters, and pulls REF to VSS. The servo's SO pulls OUT to VSS. Every node of the bias block and the servo has a rail or a defined level in power-down (N2 and the trim leg's sources included), so the operating point with PD high converges at every corner without the transient fallback that ngspice used at slow_cold before. Only N3 and FD inside the amplifier core still float between two off devices, and the operating point converges without a device there.
 
-The bias block also makes RST, the calibration logic's asynchronous reset. RC, a 2 pF cap_cmim to VSS, starts at VSS on any supply ramp. MPC charges it with a 1.4 nA copy of the current in the stack of MPR, MNG and MNR (about 80 nA from the IBIAS mirror), so it charges only once the supply carries a PMOS and an NMOS gate voltage in series. The inverter of MDN and MDP compares RC with about half the supply and drives RD, and RST is RD or PD, through a NOR and an inverter. After a fast ramp RST therefore falls 0.6 to 0.8 ms after the supply and IBIAS are present at the five corners (reset bench). At 1.32 V the inverter's threshold sits higher and RC has further to charge, so with typical or slow devices at 125 C, or slow devices at -40 C, none of which the five corners pair with 1.32 V, RST falls later; no run of this project gives a figure there. On a slow ramp the threshold climbs with the supply, so RST stays high until the supply is close to its final value. Once RST falls, MSH, a long PMOS from VDD, holds RC at VDD, which also defines RC in an operating point. PD pulls RC to VDD, so PD resets the logic at once and releases it as soon as it falls, and the delay acts at power-up only. MSH takes RST rather than RD because below about 0.2 V of supply RD does not follow VDD while RST does, and a keeper on RD latched RC high there. The stack draws its 80 nA whenever PD is low, and nothing else of the reset draws static current.
+The bias block also makes RST, the calibration logic's asynchronous reset. RC, a 2 pF cap_cmim to VSS, starts at VSS on any supply ramp. MPC charges it with a 1.4 nA copy of the current in the stack of MPR, MNG and MNR (about 80 nA from the IBIAS mirror), so it charges only once the supply carries a PMOS and an NMOS gate voltage in series. The inverter of MDN and MDP compares RC with about half the supply and drives RD, and RST is RD or PD, through a NOR and an inverter. After a fast ramp RST therefore falls 0.6 to 0.8 ms after the supply and IBIAS are present at the five corners (reset bench, CI run of commit 9759020). At 1.32 V the inverter's threshold sits higher and RC has further to charge, so with typical or slow devices at 125 C, or slow devices at -40 C, none of which the five corners pair with 1.32 V, RST falls later; no run of this project gives a figure there. On a slow ramp the threshold climbs with the supply, so RST stays high until the supply is close to its final value. Once RST falls, MSH, a long PMOS from VDD, holds RC at VDD, which also defines RC in an operating point. PD pulls RC to VDD, so PD resets the logic at once and releases it as soon as it falls, and the delay acts at power-up only. MSH takes RST rather than RD because below about 0.2 V of supply RD does not follow VDD while RST does, and a keeper on RD latched RC high there. The stack draws its 80 nA whenever PD is low, and nothing else of the reset draws static current.
 
 The reset bench (bench/reset.spice) ramps the supply of the whole top in 1 us, 20 us and 1 ms, with IBIAS present from the start or ramped with the supply, and prints the time that RST spends above VDD/2 while the supply is above 0.7 of its final value, and the time from the ramp's end until RST falls for good. Its rows are the project's own. RST is shown over ramps of 1 us to 1 ms: in the clean-clone CI run of commit 9759020 it stays high for 373 to 797 us while the supply is above 0.7 of its value, the least at fast on the 1 ms ramp, and falls 73 to 796 us after the ramp's end, the latest at slow on the 1 us ramp. A 2 ms ramp with IBIAS present from the start leaves RST low above 0.7 of the supply at fast (scratch runs of the schematic).
 
